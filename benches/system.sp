@@ -1,0 +1,72 @@
+TRICE whole circuit with the test-mode sequencer, three test sequences
+.include $ROOT/spice/trice_core.spice
+
+* TEST PROGRAM
+* The test runs the PA from 0.9 V whatever the corner, so a part that only just meets the
+* specification's power at 0.9 V is judged where it matters. Thresholds are the typical
+* curve's detector differences at 1 dBm (thr_lo) and 11 dBm (thr_hi).
+.param vpa_test=0.9
+.param thr_lo_v=0.100
+.param thr_hi_v=0.400
+.param trf=408.163p
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa_test}
+
+* TESTER SIGNALS
+* Sequence 1 runs with the RF clock parked low and start held high past done, sequence 2 with
+* the clock running and the test thresholds, sequence 3 with thr_hi dropped below the PA's level.
+vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 15n 0 15.2n {vdd})
+rrst rst_s rst_n 50
+vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 200n {vdd} 200.2n 0 220n 0 220.2n {vdd} 240n {vdd} 240.2n 0
++ 420n 0 420.2n {vdd} 440n {vdd} 440.2n 0)
+rstart start_s start 50
+vpaen pa_en 0 0
+vrf rf_s 0 pulse(0 {vdd} 200n 40p 40p {trf/2-40p} {trf})
+rrf rf_s rf_in 50
+vthrlo thr_lo_s 0 {thr_lo_v}
+rthrlo thr_lo_s thr_lo 1k
+vthrhi thr_hi_s 0 pwl(0 {thr_hi_v} 400n {thr_hi_v} 401n {thr_lo_v})
+rthrhi thr_hi_s thr_hi 1k
+
+* SEQUENCER IN ICARUS
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trice_seq_cosim.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+aadc [clk rst_n start pa_en cmp_lo cmp_hi] [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] to_logic
+aseq [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] sequencer
+adac [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] [pa_on_b stack_b strobe_b win_lo_b win_hi_b done_b] to_analog
+
+* OUTPUT BUFFERS
+xbuf_pa pa_on_b vss vss vdd vdd pa_on sky130_fd_sc_hd__buf_2
+xbuf_stack stack_b vss vss vdd vdd stack sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbuf_win_lo win_lo_b vss vss vdd vdd win_lo sky130_fd_sc_hd__buf_2
+xbuf_win_hi win_hi_b vss vss vdd vdd win_hi sky130_fd_sc_hd__buf_2
+xbuf_done done_b vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+vvss vss 0 0
+* tester pins
+cwin_lo win_lo 0 2p
+cwin_hi win_hi 0 2p
+cdone done 0 2p
+
+* TRICE
+x1 rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd vss trice_core
+rant rf_out 0 50
+
+.control
+set num_threads=1
+tran 1n 640n 0 5p
+let vdd_v = v(vdd)
+let done = v(done)
+let win_lo = v(win_lo)
+let win_hi = v(win_hi)
+set wr_singlescale
+set wr_vecnames
+linearize vdd_v done win_lo win_hi
+wrdata system.txt vdd_v done win_lo win_hi
+.endc
+.end

@@ -1,0 +1,105 @@
+"""Window errors of the system bench, read from the record that benches/system.sp writes."""
+
+import argparse
+import math
+import os
+import sys
+
+# Expected (win_lo, win_hi) after each test sequence: RF stopped, in window, above.
+EXPECTED = [(0, 0), (1, 0), (1, 1)]
+SAMPLE_DELAY_S = 5e-9
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+    header = lines[0]
+    if header[0] != "time" and not header[0].startswith("time"):
+        raise RecordError(f"{path}: header does not start with time: {header}")
+    columns = {name: [] for name in header}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise RecordError(f"{path}:{number}: {len(row)} fields, header has {len(header)}")
+        for name, text in zip(header, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number: {text}") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}:{number}: not finite: {text}")
+            columns[name].append(value)
+    for name in ("vdd_v", "done", "win_lo", "win_hi"):
+        if name not in columns:
+            raise RecordError(f"{path}: no column {name}")
+    if len(columns[header[0]]) < 10:
+        raise RecordError(f"{path}: record too short")
+    columns["time"] = columns[header[0]]
+    return columns
+
+
+def value_at(times, values, t):
+    for index in range(1, len(times)):
+        if times[index] >= t:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    raise RecordError(f"sample time {t:.3e} s lies after the record's end")
+
+
+def rising_edges(times, values, threshold):
+    edges = []
+    for index in range(1, len(times)):
+        if values[index - 1] < threshold <= values[index]:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            edges.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return edges
+
+
+def window_errors(record, expected=EXPECTED):
+    """Wrong window bits: each sequence's bits are read just after done rises.
+
+    A sequence whose done never rises counts both its bits as wrong, and every
+    extra done edge counts as one more error.
+    """
+    times = record["time"]
+    vdd = sum(record["vdd_v"]) / len(record["vdd_v"])
+    threshold = vdd / 2
+    edges = rising_edges(times, record["done"], threshold)
+    errors = 0
+    for position, bits in enumerate(expected):
+        if position >= len(edges):
+            errors += 2
+            continue
+        t = edges[position] + SAMPLE_DELAY_S
+        read = tuple(int(value_at(times, record[name], t) > threshold) for name in ("win_lo", "win_hi"))
+        errors += sum(int(a != b) for a, b in zip(read, bits))
+    errors += max(0, len(edges) - len(expected))
+    return errors, len(edges)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/system.txt")
+    args = parser.parse_args(argv)
+    path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "system.txt")
+    try:
+        errors, sequences = window_errors(read_record(path))
+    except RecordError as error:
+        print(f"system_post: {error}", file=sys.stderr)
+        return 1
+    print(f"sequences_done = {sequences}")
+    print(f"window_errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+Design review of the architecture
+=================================
+
+The plan was read against the specification by reviewers who had no part in it, working by
+hand calculation from the kit's model parameters and the ideal Class-E waveform. A second
+reading added cases 20 to 23. Each finding below is either fixed in the plan or explained, and
+names the test or run that covers it. "Pending" in the last column means that the run exists but
+its row is not met yet and stands in ``signoff/pending``.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - HD2 of -23 to -26 dBc at every corner with QL 2 to 3 and a plain L-match, because the
+       parallel-circuit drain has V2/V1 of about 0.53
+     - The L-match's shunt arm is a MIM capacitor in series with a coil resonant at 2f0. QL
+       stays near 2. The sizing script reports HD2 at typical and both MIM corners
+     - Row ``hd2`` (pa bench, every corner); the script's HD2 table and its tests
+   * - 2
+     - Pout and efficiency at tt and ss_hot with coils of Q 10: network loss is 40 to 50 %,
+       and a match sized to R leaves -19 ohm at the drain
+     - The script counts every coil, uses the supply after the feed coil's drop, and sizes the
+       match to the resistance after the resonator coil with its reactance cancelled
+     - Rows ``pout_0v9`` and ``efficiency``; the known-answer test of the script's loss sum
+   * - 3
+     - Efficiency at ss_hot: conduction loss in this form is 3.14 Ron/R of Pout, not 1.365 Ron/R
+     - Switch budget 1/(1 + 3.14 Ron/R); the nfet_01v8 is sized where its loss equals the
+       driver's CV²f
+     - Row ``efficiency``; later the model's loss term against the transistors
+       (``model_agreement``, not built yet)
+   * - 4
+     - The switch check passes a 300 um cascode on its small-signal Coss while its charge from 0
+       to the peak exceeds the shunt capacitance's
+     - The script sizes on Q(Vpk)/Vpk from 0 to 3.65 vpa, gate low, midpoint free, at ss and ff
+     - The script's exit on an oversized switch (test case in ``tests/cases/``)
+   * - 5
+     - Function at ss_cold: an NMOS follower into an NMOS StrongARM pair needs more than 1.62 V,
+       so the pair sits in weak inversion and the latch keeps an old result
+     - The comparator's inputs are in strong inversion from det_ref to det_ref + 0.6 V at
+       ss_cold
+     - Row ``function`` at ss_cold; the comparator bench's headroom and decision-time figures
+   * - 6
+     - Function with fixed thresholds: det_ref moves from about 0.8 V to 1.24 V over corners, so
+       a second input pair on one tail misjudges a 3 to 4 dBm PA
+     - Each comparator stacks a MIM flying capacitor, charged to its ground-referenced
+       threshold pin, on det_ref
+     - Row ``function`` at every corner with the same threshold pins
+   * - 7
+     - The typical curve over vpa 0.7 to 1.4 V spans 6 dB, and cmp_hi is never 1, so a stuck
+       cmp_hi passes
+     - Curve over vpa 0.45 to 1.8 V, a reader that fails outside it, and a third system
+       sequence with both thresholds below the PA's level
+     - Tests of the curve reader; the three sequences of the system bench
+   * - 8
+     - Crossings outside CI missed fast and hot at low supply
+     - ff, 85 C, 1.62 V added; every crossing runs at vpa 0.9 and 1.2 V
+     - The crossings record, before the corners count as closed (not run yet)
+   * - 9
+     - The locked limits file is of kind models, which runs no DRC or LVS
+     - Not a fault: each drawn block gets its own configuration of kind analog
+     - The analog configurations of the drawn blocks (not built yet)
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - A 3 mW driver budget is low for a 40 ps edge into the switch gate
+     - Budget 3.5 mW at tt, 4.5 mW at 1.98 V
+     - Row ``efficiency`` (the pa bench counts the driver's supply)
+   * - 11
+     - A clock parked high with pa_on high holds the switch on and the drain flies to 8 to 10 V
+       when the enable falls
+     - The RF clock parks low, and the datasheet says so
+     - A row of the project's own on the cascode's drain peak with the clock parked high
+       (not built yet)
+   * - 12
+     - Peaks taken only in the settled window miss the first cycle and the enable's fall
+     - vds_peak_v is taken over the whole run
+     - Row ``vds_switch``; the post script's test with a peak outside the window
+   * - 13
+     - Settling has no margin against the strobe, and only one RF phase at the enable edge is
+       simulated
+     - A 30 ns settling row of the project's own; the enable edge is stepped across one RF
+       period in the crossings
+     - Row ``detector_settle``; the crossings record (not run yet)
+   * - 14
+     - The detector read at one instant hides the hold capacitor's ripple
+     - det_error_db is the worse of the least and greatest difference over one RF period
+     - Row ``detector_error``; the post script's worst-pick tests in both orders
+   * - 15
+     - No row samples the comparators' mismatch
+     - A comparator bench with 20 mismatch samples and an offset row
+     - The ``cmp`` bench
+   * - 16
+     - done rises while the burst is still running
+     - done rises when the burst ends
+     - System bench; the sequencer's own bench (not built yet)
+   * - 17
+     - At ff_hot thin-oxide gates see 1.98 V, above the models' stated 1.95 V
+     - The datasheet says so
+     - Datasheet (not written yet)
+   * - 18
+     - "Nearly four times the switch capacitance" holds only at equal load resistance
+     - The rationale says so
+     - Datasheet (not written yet)
+   * - 19
+     - A planted fault on a row with mismatch samples reruns 160 runs
+     - Planted circuit faults aim at rows without samples
+     - The faults (not built yet)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - At ss and 1.62 V the cascode saturates far below the Class-E peak current of
+       3.6·Veff/R, and width cannot cure it because the charge limit and the current need both
+       scale with 1/R
+     - Still open. The script reports the ratio of the switch's current at ss to the peak
+       current. See the design notes for the simulated figures
+     - Rows ``pout_0v9`` and ``efficiency`` at ss_hot (corners run in CI)
+   * - 21
+     - With pa_en high done never rose, and a start held until done restarted the test and
+       cleared the bits
+     - Fixed. A test starts on a synchronised rising edge of start, which clears done and the
+       bits. done rises when the burst ends, whatever pa_en is, and holds with the bits until
+       the next start edge
+     - System bench, whose first sequence holds start high past done
+   * - 22
+     - Fixed thresholds at vpa 1.2 V pass a PA that loses 6 dB in a detuned network
+     - Partly fixed. The test program runs the PA from 0.9 V, with thr_lo at the typical
+       curve's 1 dBm level. A sequence with a detuned network is not built yet
+     - System bench at vpa 0.9 V; the detuned sequence is pending
+   * - 23
+     - Pout and efficiency, which the specification judges on the extracted circuit, sit in a
+       configuration that judges schematics
+     - Not built yet. The drawn blocks' configuration of kind analog will carry pa.pout_dbm and
+       pa.eff_overall_pct at the same limits and corners
+     - Pending until the layouts exist
