@@ -1,0 +1,48 @@
+TRICE output stage, detector and idle comparators through one enable burst
+.include $ROOT/spice/trice_core.spice
+
+.param trf=408.163p
+.param thr_lo_v=0.1
+.param thr_hi_v=0.4
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa}
+
+* RF CLOCK AND ENABLE
+* The clock runs throughout and rests low between pulses, so the switch is off whenever pa_on is low.
+vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf})
+rrf rf_s rf_in 50
+ven en_s 0 pwl(0 0 5n 0 5.1n {vdd} 65n {vdd} 65.1n 0)
+ren en_s pa_on 1k
+
+* IDLE COMPARATORS
+rstack stack 0 10k
+rstrobe strobe 0 10k
+vthrlo thr_lo_s 0 {thr_lo_v}
+rthrlo thr_lo_s thr_lo 1k
+vthrhi thr_hi_s 0 {thr_hi_v}
+rthrhi thr_hi_s thr_hi 1k
+
+* TRICE AND ANTENNA
+x1 rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd 0 trice_core
+rant rf_out 0 50
+
+.control
+set num_threads=1
+save v(pa_on) v(rf_out) v(x1.xsw.mid) v(vpa) v(vdd) v(det) v(det_ref) i(vvpa) i(vvdd)
+tran 2p 75n 0 2p
+let pa_on = v(pa_on)
+let rf_out = v(rf_out)
+let mid = v(x1.xsw.mid)
+let vpa_v = v(vpa)
+let ipa = -i(vvpa)
+let vdd_v = v(vdd)
+let idd = -i(vvdd)
+let det = v(det)
+let det_ref = v(det_ref)
+set wr_singlescale
+set wr_vecnames
+wrdata pa.txt pa_on rf_out mid vpa_v ipa vdd_v idd det det_ref
+.endc
+.end

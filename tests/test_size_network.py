@@ -1,0 +1,172 @@
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+import size_network  # noqa: E402
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip().lower())
+    assert match, f"not a SPICE number: {text}"
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def read_elements(path):
+    """Element name to (nodes and value fields, parameters), comments dropped."""
+    elements = {}
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith(("*", ".")):
+            continue
+        fields = line.split()
+        parameters = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+        elements[fields[0].lower()] = (fields[1:], {key: float(value) for key, value in parameters.items()})
+    return elements
+
+
+# EQUATIONS
+
+def test_class_e_known_answer():
+    # 10 mW at vpa 0.9 V: Veff = 0.9 / (1 + 1.365 * 0.732 / 10) = 0.81824 V,
+    # R = 1.365 * 0.81824^2 / 0.010 = 91.39 ohm, C = 0.685 / (2 pi 2.45e9 * 91.39) = 486.9 fF,
+    # L = 0.732 * 91.39 / (2 pi 2.45e9) = 4.346 nH
+    load = size_network.class_e(10e-3, 0.9)
+    assert load["veff"] == pytest.approx(0.81824, rel=0.01)
+    assert load["r_load"] == pytest.approx(91.39, rel=0.01)
+    assert load["c_shunt"] == pytest.approx(486.9e-15, rel=0.01)
+    assert load["l_feed"] == pytest.approx(4.346e-9, rel=0.01)
+
+
+def test_class_e_scales_with_power():
+    # twice the power halves the load and doubles the shunt capacitance
+    low, high = size_network.class_e(5e-3, 1.2), size_network.class_e(10e-3, 1.2)
+    assert low["r_load"] / high["r_load"] == pytest.approx(2.0, rel=1e-6)
+    assert high["c_shunt"] / low["c_shunt"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_loss_sum_known_answer():
+    # feed DC 0.9/1.0, feed RF 1/(1 + 1/7.32) = 0.87983, resonator 90/100,
+    # match 0.9, switch 1/(1 + 3.14 * 10/100) = 0.76104
+    chain = size_network.efficiency_chain(1.0, 0.9, 100.0, 10.0, 0.9, 10.0)
+    assert chain["feed_dc"] == pytest.approx(0.9, rel=1e-6)
+    assert chain["feed_rf"] == pytest.approx(0.87983, rel=1e-4)
+    assert chain["resonator"] == pytest.approx(0.9, rel=1e-6)
+    assert chain["switch"] == pytest.approx(0.76104, rel=1e-4)
+    assert chain["network"] == pytest.approx(0.64140, rel=1e-4)
+    assert chain["total"] == pytest.approx(0.48813, rel=1e-4)
+
+
+def test_match_presents_r_prime_with_losses():
+    net = size_network.solve_match(80.0)
+    z = size_network.match_input(net["l_match"], net["l_trap"], net["c_trap"], size_network.OMEGA,
+                                 size_network.C_WIRE_OUT)
+    assert z.real == pytest.approx(80.0, rel=1e-6)
+    assert abs(z.imag) < 1e-6
+    assert net["c_trap"] * net["l_trap"] * (2 * size_network.OMEGA) ** 2 == pytest.approx(1.0, rel=1e-9)
+
+
+def test_match_refuses_load_below_antenna():
+    with pytest.raises(size_network.SizingError):
+        size_network.solve_match(45.0)
+
+
+def test_hd2_worse_off_the_trap():
+    corners = {name: size_network.mim_corner(name) for name in ("nom", "low", "high")}
+    net = size_network.size_network(10e-3, 0.9, corners, ql=1.4)
+    assert net["hd2"]["nom"] < net["hd2"]["low"]
+    assert net["hd2"]["nom"] < net["hd2"]["high"]
+    assert -60 < net["hd2"]["nom"] < -30
+
+
+def test_mim_corners_read_from_kit():
+    area_nom, growth_nom = size_network.mim_corner("nom")
+    area_low, _ = size_network.mim_corner("low")
+    area_high, growth_high = size_network.mim_corner("high")
+    assert area_nom == pytest.approx(2e-15)
+    assert growth_nom == pytest.approx(0.15)
+    assert area_low < area_nom < area_high
+    assert growth_high > growth_nom
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(size_network.SizingError, match="missing kit file"):
+        size_network.mim_corner("nom")
+
+
+# SWITCH AND NETLISTS, WITH NGSPICE
+
+def run_script(tmp_path, *arguments):
+    values = tmp_path / "values.json"
+    code = size_network.main(["--run-dir", str(tmp_path / "run"), "--json", str(values), *arguments])
+    return code, (json.loads(values.read_text()) if values.is_file() else None)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    code, values = run_script(tmp_path_factory.mktemp("sized"))
+    assert code == 0
+    return values
+
+
+def test_oversized_switch_fails(tmp_path, capsys):
+    code, _ = run_script(tmp_path, "--switch", str(CASES / "trice_sw_oversized.spice"))
+    assert code == 1
+    assert "exceeds the shunt capacitance" in capsys.readouterr().err
+
+
+def test_switch_without_cascode_fails(tmp_path, capsys):
+    code, _ = run_script(tmp_path, "--switch", str(CASES / "trice_sw_no_cascode.spice"))
+    assert code == 1
+    assert "no cascode device" in capsys.readouterr().err
+
+
+def test_missing_switch_netlist_fails(tmp_path, capsys):
+    code, _ = run_script(tmp_path, "--switch", str(tmp_path / "absent.spice"))
+    assert code == 1
+    assert "missing switch netlist" in capsys.readouterr().err
+
+
+def test_charge_worst_is_low_supply(sized):
+    # junction capacitance falls with voltage, so the 0.9 V peak holds more charge per volt
+    charges = sized["switch"]["c_eq"]
+    for corner in ("ss_85", "ss_m40", "ff_85"):
+        assert charges[f"{corner}_0v9"] > charges[f"{corner}_1v2"]
+
+
+def test_network_netlist_holds_script_values(sized):
+    net, supply = sized["network"], sized["supply"]
+    elements = read_elements(ROOT / "spice" / "trice_net.spice")
+    for name, key in (("lfeed", "l_feed"), ("l0", "l0"), ("lt", "l_trap"), ("lm", "l_match")):
+        assert spice_number(elements[name][0][2]) == pytest.approx(net[key], rel=1e-3), name
+    for name, key in (("rfeed", "r_feed"), ("r0", "r0"), ("rt", "r_trap"), ("rm", "r_match")):
+        assert spice_number(elements[name][0][2]) == pytest.approx(net[key], abs=0.006), name
+    for name, key in (("xcsh", "c_shunt_side"), ("xc0", "c0_side"), ("xct", "c_trap_side")):
+        assert elements[name][1]["w"] == pytest.approx(net[key], abs=0.006), name
+        assert elements[name][1]["l"] == pytest.approx(net[key], abs=0.006), name
+    decoupling = [values for name, values in elements.items() if re.fullmatch(r"xcd\d+", name)]
+    assert len(decoupling) == supply["decoupling_count"]
+    for _, parameters in decoupling:
+        assert parameters["w"] == pytest.approx(supply["decoupling_side"], abs=0.006)
+    assert elements["xrd"][1]["l"] == pytest.approx(supply["damping_length"], abs=0.006)
+    assert spice_number(elements["cwout"][0][2]) == pytest.approx(size_network.C_WIRE_OUT, rel=1e-6)
+
+
+def test_switch_netlist_holds_script_values(sized):
+    switch, figures = sized["switch"], sized["figures"]
+    elements = read_elements(ROOT / "spice" / "trice_sw.spice")
+    assert elements["xm1"][1]["w"] == pytest.approx(figures["w_switch"], abs=1e-6)
+    assert elements["xm2"][1]["w"] == pytest.approx(switch["cascode_limit"], abs=1e-6)
+    bypass = [values for name, values in elements.items() if re.fullmatch(r"xcb\d+", name)]
+    assert len(bypass) == figures["bypass_count"]
+    for _, parameters in bypass:
+        assert parameters["w"] == pytest.approx(figures["bypass_side"], abs=0.006)
