@@ -6,6 +6,9 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 * specification's power at 0.9 V is judged where it matters. Thresholds are the typical
 * curve's detector differences at 1 dBm (thr_lo) and 11 dBm (thr_hi).
 .param vpa_test=0.9
+
+* The tighter charge tolerance keeps the digital bridges from stalling the time step at clock edges.
+.option chgtol=1e-16
 .param thr_lo_v=0.100
 .param thr_hi_v=0.400
 .param trf=408.163p
