@@ -4,8 +4,10 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 * TEST PROGRAM
 * The test runs the PA from 0.9 V whatever the corner, so a part that only just meets the
 * specification's power at 0.9 V is judged where it matters. Thresholds are the typical
-* curve's detector differences at 1 dBm (thr_lo) and 11 dBm (thr_hi).
+* curve's detector differences at thr_lo_dbm and thr_hi_dbm, and a test holds them to the curve.
 .param vpa_test=0.9
+.param thr_lo_dbm=1
+.param thr_hi_dbm=11
 
 * The tighter charge tolerance keeps the digital bridges from stalling the time step at clock edges.
 .option chgtol=1e-16

@@ -86,13 +86,29 @@ def window_errors(record, expected=EXPECTED):
     return errors, len(edges)
 
 
+def parse_expected(text):
+    expected = []
+    for item in text.split(","):
+        item = item.strip()
+        if len(item) != 2 or any(bit not in "01" for bit in item):
+            raise ValueError(f"--expect takes pairs of bits such as 00,10,11, not {text!r}")
+        expected.append((int(item[0]), int(item[1])))
+    return expected
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/system.txt")
+    parser.add_argument("--expect", default="00,10,11",
+                        help="win_lo win_hi after each sequence, comma separated (default 00,10,11)")
     args = parser.parse_args(argv)
+    try:
+        expected = parse_expected(args.expect)
+    except ValueError as error:
+        parser.error(str(error))
     path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "system.txt")
     try:
-        errors, sequences = window_errors(read_record(path))
+        errors, sequences = window_errors(read_record(path), expected)
     except RecordError as error:
         print(f"system_post: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,18 @@ class DetectorCurve:
                 f"the curve ({low:.2f} to {high:.2f} mV)")
         return float(np.interp(diff_mv, self.det_diff_mv, self.pout_dbm))
 
+    def difference_mv(self, pout_dbm):
+        """Detector difference at one output power, the inverse lookup, never extrapolated."""
+        pout_dbm = float(pout_dbm)
+        low, high = float(self.pout_dbm[0]), float(self.pout_dbm[-1])
+        if not math.isfinite(pout_dbm):
+            raise CurveError(f"{self.source}: output power {pout_dbm} is not a number")
+        if pout_dbm < low or pout_dbm > high:
+            raise OutsideCurve(
+                f"{self.source}: output power {pout_dbm:.2f} dBm lies outside "
+                f"the curve ({low:.2f} to {high:.2f} dBm)")
+        return float(np.interp(pout_dbm, self.pout_dbm, self.det_diff_mv))
+
     def contains(self, diff_mv):
         low, high = self.diff_range_mv
         return math.isfinite(diff_mv) and low <= diff_mv <= high

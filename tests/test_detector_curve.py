@@ -41,6 +41,18 @@ def test_outside_curve_raises(bent, diff_mv):
         bent.power_dbm(diff_mv)
 
 
+@pytest.mark.parametrize("pout_dbm, diff_mv", [(0.0, 40.0), (1.5, 55.0), (6.75, 160.0), (9.0, 250.0)])
+def test_inverse_lookup(bent, pout_dbm, diff_mv):
+    assert bent.difference_mv(pout_dbm) == pytest.approx(diff_mv, abs=1e-9)
+    assert bent.power_dbm(bent.difference_mv(pout_dbm)) == pytest.approx(pout_dbm, abs=1e-9)
+
+
+@pytest.mark.parametrize("pout_dbm", [-0.1, 9.1, float("nan")])
+def test_inverse_lookup_outside_raises(bent, pout_dbm):
+    with pytest.raises(CurveError):
+        bent.difference_mv(pout_dbm)
+
+
 def test_nan_difference_raises(bent):
     with pytest.raises(CurveError):
         bent.power_dbm(float("nan"))

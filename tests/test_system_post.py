@@ -97,3 +97,17 @@ def test_bad_record_fails(tmp_path, text):
     result = run_post(tmp_path, text)
     assert result.returncode != 0
     assert "window_errors" not in result.stdout
+
+
+def test_expect_option(tmp_path):
+    write_record(tmp_path / "system.txt", make_record([(170e-9, 0, 0)]))
+    root = Path(__file__).resolve().parents[1]
+    below = subprocess.run([sys.executable, "benches/system_post.py", "--expect", "00", str(tmp_path / "system.txt")],
+                           capture_output=True, text=True, cwd=root)
+    assert "window_errors = 0" in below.stdout
+    inside = subprocess.run([sys.executable, "benches/system_post.py", "--expect", "10", str(tmp_path / "system.txt")],
+                            capture_output=True, text=True, cwd=root)
+    assert "window_errors = 1" in inside.stdout
+    bad = subprocess.run([sys.executable, "benches/system_post.py", "--expect", "1x", str(tmp_path / "system.txt")],
+                         capture_output=True, text=True, cwd=root)
+    assert bad.returncode != 0

@@ -1,0 +1,90 @@
+TRICE test mode on a part whose output network is detuned, one test sequence
+.include $ROOT/spice/trice_core.spice
+
+* TEST PROGRAM
+* The same program as the system bench: PA at 0.9 V, thresholds at the typical curve's levels.
+.param vpa_test=0.9
+.param thr_lo_dbm=1
+.param thr_hi_dbm=11
+.param thr_lo_v=0.100
+.param thr_hi_v=0.400
+.param trf=408.163p
+.option chgtol=1e-16
+
+* DETUNED PART
+* A MIM defect adds shunt capacitance at the drain, so the network is detuned and the part puts
+* out about 6 dB less at 0.9 V. It must read below the window.
+.subckt trice_net_detuned d vpa out vss
+xnet d vpa out vss trice_net
+xdefect d vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ends trice_net_detuned
+
+.subckt trice_core_detuned rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd vss
+xdrv rf_in pa_on pre vdd vss trice_drv
+xdrvout pre g vdd vss trice_drvout
+xsw d g vdd vss trice_sw
+xnet d vpa rf_out vss trice_net_detuned
+xdet rf_out det det_ref vdd vss trice_det
+xcmp_lo det det_ref thr_lo stack strobe cmp_lo vdd vss trice_cmp
+xcmp_hi det det_ref thr_hi stack strobe cmp_hi vdd vss trice_cmp
+.ends trice_core_detuned
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa_test}
+vvss vss 0 0
+
+* TESTER SIGNALS
+vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 15n 0 15.2n {vdd})
+rrst rst_s rst_n 50
+vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 40n {vdd} 40.2n 0)
+rstart start_s start 50
+vpaen pa_en 0 0
+vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf})
+rrf rf_s rf_in 50
+vthrlo thr_lo_s 0 {thr_lo_v}
+rthrlo thr_lo_s thr_lo 1k
+vthrhi thr_hi_s 0 {thr_hi_v}
+rthrhi thr_hi_s thr_hi 1k
+
+* SEQUENCER IN ICARUS
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trice_seq_cosim.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+aadc [clk rst_n start pa_en cmp_lo cmp_hi] [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] to_logic
+aseq [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] sequencer
+adac [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] [pa_on_b stack_b strobe_b win_lo_b win_hi_b done_b] to_analog
+
+* OUTPUT BUFFERS
+xbuf_pa pa_on_b vss vss vdd vdd pa_on sky130_fd_sc_hd__buf_2
+xbuf_stack stack_b vss vss vdd vdd stack sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
+xbuf_win_lo win_lo_b vss vss vdd vdd win_lo sky130_fd_sc_hd__buf_2
+xbuf_win_hi win_hi_b vss vss vdd vdd win_hi sky130_fd_sc_hd__buf_2
+xbuf_done done_b vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+cwin_lo win_lo 0 2p
+cwin_hi win_hi 0 2p
+cdone done 0 2p
+
+* TRICE
+x1 rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd vss trice_core_detuned
+rant rf_out 0 50
+
+.control
+set num_threads=1
+tran 1n 220n 0 5p
+let vdd_v = v(vdd)
+let done = v(done)
+let win_lo = v(win_lo)
+let win_hi = v(win_hi)
+meas tran det_diff_mv avg v(det,det_ref) from=94.5n to=94.908n
+let det_diff_mv = det_diff_mv*1e3
+echo "det_diff_mv = $&det_diff_mv"
+set wr_singlescale
+set wr_vecnames
+linearize vdd_v done win_lo win_hi
+wrdata system.txt vdd_v done win_lo win_hi
+.endc
+.end
