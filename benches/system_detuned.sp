@@ -5,18 +5,19 @@ TRICE test mode on a part whose output network is detuned, one test sequence
 * The same program as the system bench: PA at 0.9 V, thresholds at the typical curve's levels.
 .param vpa_test=0.9
 .param thr_lo_dbm=1
-.param thr_hi_dbm=11
-.param thr_lo_v=0.100
-.param thr_hi_v=0.400
+.param thr_hi_dbm=7.5
+.param thr_lo_v=0.0915
+.param thr_hi_v=0.2641
 .param trf=408.163p
 .option chgtol=1e-16
 
 * DETUNED PART
-* A MIM defect adds shunt capacitance at the drain, so the network is detuned and the part puts
-* out about 6 dB less at 0.9 V. It must read below the window.
+* A defect puts 2.9 pF across the drain, several times the shunt capacitance, so the network is
+* detuned and the part puts out about 6 dB less at 0.9 V (near -1 dBm at typical). It must read
+* below the window.
 .subckt trice_net_detuned d vpa out vss
 xnet d vpa out vss trice_net
-xdefect d vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xdefect d vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 .ends trice_net_detuned
 
 .subckt trice_core_detuned rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd vss

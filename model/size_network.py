@@ -22,7 +22,7 @@ R_ANTENNA = 50.0
 VDD = 1.8
 VPA_LOW = 0.9
 VPA_HIGH = 1.2
-P_DRAIN = 10.0e-3  # fundamental at the drain, vpa 0.9 V; sets R near the lowest that the L-match and HD2 allow
+P_DRAIN = 11.0e-3  # fundamental at the drain, vpa 0.9 V; sets R near the lowest that the L-match and HD2 allow
 
 # PARALLEL-CIRCUIT CLASS-E, FINITE DC FEED
 K_LOAD = 1.365
@@ -38,6 +38,7 @@ HD2_ROW_DBC = -25.0
 HD2_MARGIN_DB = 5.0
 QL_MIN = 1.0  # below this the resonator current is no longer sinusoidal
 QL_STEP = 0.1
+TRAP_DETUNE = np.arange(0.95, 1.15 + 1e-9, 0.005)  # L_t C_t (2 omega)^2 tried when centring the trap
 CHARGE_ALLOWANCE = 1.0
 DRIVER_OVERHEAD = 1.5  # a taper of 3 adds a third, a ninth and so on
 MIDPOINT_RATIO = 0.5  # nfet_01v8 on-resistance over the cascode's
@@ -141,8 +142,11 @@ def match_input(l_match, l_trap, c_trap, omega, c_out):
     return 1 / (1 / series + 1 / trap_arm(l_trap, c_trap, omega))
 
 
-def solve_match(r_prime, c_out=C_WIRE_OUT):
-    """Series coil and trap coil for an input of exactly r_prime at f0, losses included."""
+def solve_match(r_prime, c_out=C_WIRE_OUT, detune=1.0):
+    """Series coil and trap coil for an input of exactly r_prime at f0, losses included.
+
+    detune is L_t C_t (2 omega)^2, so 1.0 puts the trap's notch exactly on 2f0.
+    """
     if r_prime <= R_ANTENNA:
         raise SizingError(f"resistance after the resonator ({r_prime:.1f} ohm) is not above {R_ANTENNA:.0f} ohm")
     q = math.sqrt(r_prime / R_ANTENNA - 1)
@@ -150,7 +154,7 @@ def solve_match(r_prime, c_out=C_WIRE_OUT):
 
     def error(values):
         l_match, l_trap = values
-        z = match_input(l_match, l_trap, 1 / (4 * OMEGA**2 * l_trap), OMEGA, c_out) - r_prime
+        z = match_input(l_match, l_trap, detune / (4 * OMEGA**2 * l_trap), OMEGA, c_out) - r_prime
         return np.array([z.real, z.imag])
 
     for _ in range(50):
@@ -166,8 +170,8 @@ def solve_match(r_prime, c_out=C_WIRE_OUT):
     else:
         raise SizingError("L-match did not converge")
     l_match, l_trap = x
-    return {"q_match": q, "l_match": l_match, "r_match": coil_resistance(l_match),
-            "l_trap": l_trap, "r_trap": coil_resistance(l_trap), "c_trap": 1 / (4 * OMEGA**2 * l_trap)}
+    return {"q_match": q, "l_match": l_match, "r_match": coil_resistance(l_match), "detune": detune,
+            "l_trap": l_trap, "r_trap": coil_resistance(l_trap), "c_trap": detune / (4 * OMEGA**2 * l_trap)}
 
 
 def match_efficiency(net, c_out=C_WIRE_OUT):
@@ -212,19 +216,40 @@ def efficiency_chain(vpa, veff, r_load, r0, match_eff, r_on):
 
 
 # NETWORK
-def size_network(p_drain, vpa, corners, ql=None):
-    """Network values; with ql None, the lowest QL whose HD2 holds the margin at every MIM corner."""
+def trap_network(load, ql, corners, detune):
+    net = dict(load, ql=round(float(ql), 2))
+    net.update(resonator(net["r_load"], net["ql"]))
+    net["r_prime"] = net["r_load"] - net["r0"]
+    net.update(solve_match(net["r_prime"], detune=detune))
+    net["c0_side"] = mim_side(net["c0"], corners["nom"])
+    net["c_trap_side"] = mim_side(net["c_trap"], corners["nom"])
+    net["hd2"] = {name: hd2_dbc(net, corner) for name, corner in corners.items()}
+    return net
+
+
+def centre_trap(load, ql, corners):
+    """Trap whose worst HD2 over the MIM corners is least.
+
+    The MIM corners move C_t by about 12 % while the coil stays, so a notch placed exactly on 2f0
+    at nominal is far off it at the low corner. Setting it between the corners gives up a few dB at
+    nominal and gains about 2 dB at the worst corner.
+    """
+    nets = [trap_network(load, ql, corners, detune) for detune in TRAP_DETUNE]
+    return min(nets, key=lambda net: max(net["hd2"].values()))
+
+
+def size_network(p_drain, vpa, corners, ql=None, detune=None):
+    """Network values; with ql None, the lowest QL whose HD2 holds the margin at every MIM corner.
+
+    With detune None the trap is centred over the MIM corners.
+    """
     load = dict(class_e(p_drain, vpa), p_drain=p_drain)
-    nominal = corners["nom"]
     candidates = [ql] if ql is not None else np.arange(QL_MIN, 6.0 + 1e-9, QL_STEP)
     for value in candidates:
-        net = dict(load, ql=round(float(value), 2))
-        net.update(resonator(net["r_load"], net["ql"]))
-        net["r_prime"] = net["r_load"] - net["r0"]
-        net.update(solve_match(net["r_prime"]))
-        net["c0_side"] = mim_side(net["c0"], nominal)
-        net["c_trap_side"] = mim_side(net["c_trap"], nominal)
-        net["hd2"] = {name: hd2_dbc(net, corner) for name, corner in corners.items()}
+        if detune is None:
+            net = centre_trap(load, value, corners)
+        else:
+            net = trap_network(load, value, corners, detune)
         if ql is not None or max(net["hd2"].values()) <= HD2_ROW_DBC - HD2_MARGIN_DB:
             return net
     raise SizingError(f"no QL up to 6 brings HD2 {HD2_MARGIN_DB:.0f} dB inside {HD2_ROW_DBC:.0f} dBc")
@@ -240,6 +265,11 @@ def supply_parts(net, corner):
 
 
 # NGSPICE
+# The benches run in ngspice's HSPICE compatibility mode, which moves the switch's charge by a
+# few femtofarads, so every run here uses the same start-up lines.
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def models_line(process):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -251,8 +281,11 @@ def run_ngspice(name, deck, wanted):
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     path = RUN_DIR / f"{name}.sp"
     path.write_text(deck)
+    (RUN_DIR / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(RUN_DIR))
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, capture_output=True, text=True, timeout=900)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, env=environment, capture_output=True,
+                                text=True, timeout=900)
     except FileNotFoundError:
         raise SizingError("ngspice is not on the PATH")
     (RUN_DIR / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -282,28 +315,87 @@ def switch_devices(path):
     return devices
 
 
+def read_curve(path):
+    """Drain voltage, drain charge and midpoint voltage of a charge run, in ramp order."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise SizingError(f"missing charge record {path}") from None
+    rows = []
+    for line in lines[1:]:
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise SizingError(f"{path}: a line is not numeric") from None
+    if len(rows) < 10 or any(len(row) != 4 for row in rows):
+        raise SizingError(f"{path}: expected columns time, v(d), i(vd), v(mid) over the ramp")
+    time, drain, current, mid = np.array(rows).T
+    if not np.all(np.isfinite(rows)):
+        raise SizingError(f"{path}: a value is not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(drain) < 0):
+        raise SizingError(f"{path}: the drain ramp is not monotonic")
+    charge = np.concatenate([[0.0], np.cumsum(-0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return {"v": drain, "q": charge, "mid": mid}
+
+
+def charge_equivalent(curve, peak):
+    """Q(Vpk)/Vpk from 0 V, the figure that the switch check holds to the shunt capacitance."""
+    if peak > curve["v"][-1]:
+        raise SizingError(f"charge ramp ends at {curve['v'][-1]:.2f} V, below the {peak:.2f} V peak")
+    return float(np.interp(peak, curve["v"], curve["q"])) / peak
+
+
+def swing_capacitance(curve, peak):
+    """Energy-equivalent capacitance of the drain swing above the knee, and the knee.
+
+    The midpoint follows the drain until the cascode cuts off, and the knee is mid(Vpk). The charge
+    put in below the knee fills the midpoint and the cascode channel and is dumped by the switch at
+    turn-on, because the drain of this current-limited switch is still near the knee when the gate
+    rises. Above the knee the tank swings against the cascode's drain junction, its gate overlap
+    and the route, and a linear capacitor storing the same energy over that swing gives the same
+    drain peak. The shunt MIM makes up the rest of this, while the switch check stays on the full
+    charge from 0 V.
+    """
+    knee = float(np.interp(peak, curve["v"], curve["mid"]))
+    if knee >= peak:
+        raise SizingError(f"the midpoint reaches the {peak:.2f} V peak, so the cascode never cuts off")
+    grid = np.linspace(knee, peak, 400)
+    charge = np.interp(grid, curve["v"], curve["q"])
+    energy = float(np.sum(0.5 * (grid[1:] + grid[:-1]) * np.diff(charge)))
+    return 2 * energy / (peak**2 - knee**2), knee
+
+
 def measure_charge(path, process, vdd, temps):
-    """Drain charge equivalent Q(Vpk)/Vpk of trice_sw, gate low, midpoint free."""
+    """Charge figures of trice_sw, gate low, midpoint free, at both supplies and each temperature."""
     peaks = {"0v9": K_PEAK_VOLTAGE * VPA_LOW, "1v2": K_PEAK_VOLTAGE * VPA_HIGH}
     ramp = 2e-9
-    top = max(peaks.values())
+    top = 1.05 * max(peaks.values())
     lines = [f"trice_sw drain charge, {process}", models_line(process), ".option scale=1e-6",
              f".include {Path(path).resolve()}",
              f"vd d 0 pwl 0 0 {ramp} {top}", "vg g 0 0", f"vdd vdd 0 {vdd}", "x1 d g vdd 0 trice_sw",
              "vd_dc d_dc 0 1.0", f"vg_dc g_dc 0 {vdd}", "x2 d_dc g_dc vdd 0 trice_sw",
-             ".control", "set num_threads=1"]
-    wanted = []
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    tags = {}
     for temp in temps:
         tag = f"{process}_{'m' if temp < 0 else ''}{abs(temp)}"
-        lines += [f"option temp={temp}", "tran 2p 2n"]
-        for label, peak in peaks.items():
-            lines += [f"meas tran q_{label} integ i(vd) from=0 to={ramp * peak / top}",
-                      f"let c_{tag}_{label} = -q_{label}/{peak}", f"print c_{tag}_{label}"]
-            wanted.append(f"c_{tag}_{label}")
-        lines += ["op", f"let i_{tag} = -i(vd_dc)", f"print i_{tag}"]
-        wanted.append(f"i_{tag}")
+        tags[tag] = RUN_DIR / f"charge_{tag}.txt"
+        lines += [f"option temp={temp}", f"tran 2p {ramp} 0 2p", f"wrdata {tags[tag].name} v(d) i(vd) v(x1.mid)",
+                  "op", f"let i_{tag} = -i(vd_dc)", f"print i_{tag}"]
     lines += [".endc", ".end", ""]
-    return run_ngspice(f"charge_{process}", "\n".join(lines), wanted)
+    for record in tags.values():
+        record.unlink(missing_ok=True)
+    currents = run_ngspice(f"charge_{process}", "\n".join(lines), [f"i_{tag}" for tag in tags])
+
+    figures = {"c_eq": {}, "c_swing": {}, "knee": {}, "currents": {}}
+    for tag, record in tags.items():
+        curve = read_curve(record)
+        for label, peak in peaks.items():
+            figures["c_eq"][f"{tag}_{label}"] = charge_equivalent(curve, peak)
+            swing, knee = swing_capacitance(curve, peak)
+            figures["c_swing"][f"{tag}_{label}"] = swing
+            figures["knee"][f"{tag}_{label}"] = knee
+        figures["currents"][tag] = currents[f"i_{tag}"]
+    return figures
 
 
 def measure_devices(path):
@@ -331,15 +423,23 @@ def round_width(width, finger):
     return max(2, 2 * math.floor(width / (2 * finger))) * finger
 
 
+def worst_of(values):
+    """Key of the largest value."""
+    if not values:
+        raise SizingError("no switch charge was measured")
+    return max(values, key=values.get)
+
+
 def size_switch(path, net):
     devices = switch_devices(path)
-    charges = {}
-    charges.update(measure_charge(path, "ss", 1.62, (85, -40)))
-    charges.update(measure_charge(path, "ff", 1.98, (85,)))
+    charges = {"c_eq": {}, "c_swing": {}, "knee": {}, "currents": {}}
+    for process, vdd, temps in (("ss", 1.62, (85, -40)), ("ff", 1.98, (85,))):
+        for key, values in measure_charge(path, process, vdd, temps).items():
+            charges[key].update(values)
     device_values, _ = measure_devices(path)
 
-    c_eq = {key[2:]: value for key, value in charges.items() if key.startswith("c_")}
-    worst = max(c_eq, key=c_eq.get)
+    c_eq = charges["c_eq"]
+    worst = worst_of(c_eq)
     allowance = CHARGE_ALLOWANCE * net["c_shunt"]
     w_cascode = devices["cascode"]["w"]
     w_switch = devices["switch"]["w"]
@@ -352,9 +452,11 @@ def size_switch(path, net):
     return {
         "w_switch": w_switch, "w_cascode": w_cascode, "cascode_limit": cascode_limit,
         "c_eq": c_eq, "worst": worst, "allowance": allowance,
+        "c_swing": charges["c_swing"], "knee": charges["knee"],
+        "c_swing_mean": float(np.mean(list(charges["c_swing"].values()))),
         "r_per_um": r_per_um, "c_per_um": c_per_um, "r_cascode": r_cascode, "r_pair": device_values["r_pair"],
         "c_cascode_gate": device_values["c_cascode"],
-        "currents": {key[2:]: value for key, value in charges.items() if key.startswith("i_")},
+        "currents": charges["currents"],
     }
 
 
@@ -392,6 +494,7 @@ def report(net, supply, sw, chain, figures):
         ("L-match Q", f"{net['q_match']:.3f}", ""),
         ("match series coil", f"{net['l_match'] * 1e9:.3f}", "nH"),
         ("match series coil resistance", f"{net['r_match']:.3f}", "ohm"),
+        ("trap detuning L_t C_t (2 omega)^2", f"{net['detune']:.3f}", ""),
         ("trap coil", f"{net['l_trap'] * 1e9:.3f}", "nH"),
         ("trap coil resistance", f"{net['r_trap']:.3f}", "ohm"),
         ("trap capacitor", f"{net['c_trap'] * 1e15:.1f}", "fF"),
@@ -410,6 +513,12 @@ def report(net, supply, sw, chain, figures):
     rows += [
         ("switch charge, worst of all", f"{sw['c_eq'][sw['worst']] * 1e15:.1f}", "fF"),
         ("charge allowance", f"{sw['allowance'] * 1e15:.1f}", "fF"),
+    ]
+    for key in sorted(sw["c_swing"]):
+        rows.append((f"switch swing capacitance {key}", f"{sw['c_swing'][key] * 1e15:.1f}", "fF"))
+        rows.append((f"switch knee {key}", f"{sw['knee'][key]:.3f}", "V"))
+    rows += [
+        ("switch swing capacitance, mean", f"{sw['c_swing_mean'] * 1e15:.1f}", "fF"),
         ("shunt MIM", f"{net['c_shunt_mim'] * 1e15:.1f}", "fF"),
         ("shunt MIM side", f"{net['c_shunt_side']:.2f}", "um"),
         ("cascode width, written", f"{sw['w_cascode']:.1f}", "um"),
@@ -465,8 +574,11 @@ def main(argv=None):
         supply = supply_parts(net, corners["nom"])
         sw = size_switch(args.switch, net)
 
-        net["c_shunt_mim"] = net["c_shunt"] - np.mean(list(sw["c_eq"].values()))
-        net["c_shunt_side"] = mim_side(net["c_shunt_mim"], corners["nom"]) if net["c_shunt_mim"] > 0 else 0.0
+        # The MIM makes up the shunt capacitance on the swing above the knee, not on the full charge
+        # from 0 V, which the check below still holds; see swing_capacitance.
+        net["c_shunt_mim"] = net["c_shunt"] - sw["c_swing_mean"]
+        smallest = mim_capacitance(2.0, corners["nom"])
+        net["c_shunt_side"] = mim_side(net["c_shunt_mim"], corners["nom"]) if net["c_shunt_mim"] >= smallest else 0.0
 
         chain = efficiency_chain(VPA_LOW, net["veff"], net["r_load"], net["r0"], match_efficiency(net), sw["r_pair"])
         p_out = p_drain * chain["total"]

@@ -2,16 +2,18 @@
 
 * CLOCK GATE
 * The clock drives the nfet next to the output, because en is static and its nfet keeps the tail node discharged.
-xpa nand in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pulls up for the fall of g, 12 % over the taper to centre the duty cycle
-xpb nand en vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ matches xpa
-xna nand in nand_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the inverter width for the series pair, taper 2.5 to the next stage
-xnb nand_tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xna
+xpa nand in vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ light load on the 50 ohm clock source, taper 3.7 to inv1
+xpb nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ matches xpa
+xna nand in nand_tail vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ series pair as strong as the single pfet
+xnb nand_tail en vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ matches xna
 
 * TAPER
-xp1 buf nand vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ taper 3 to the next stage, p to n 2.9 for the weaker pfet
-xn1 buf nand vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ pulls down for the fall of g, 12 % over the taper to centre the duty cycle
-xp2 out buf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ taper 2.8 to trice_drvout, 12 % over for the fall of g
-xn2 out buf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ taper 3 to trice_drvout
+* The inverters are skewed towards a fast rise of buf and pre. This lengthens the switch gate pulse
+* to 53 % at tt and 57 % at ss_hot, which raises the output power at ss_hot by about 0.2 dB.
+xp1 buf nand vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper 2.8 to inv2, p to n 2.8
+xn1 buf nand vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ minimum for the taper, its fall only ends the gate pulse
+xp2 out buf vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ taper 3.5 to trice_drvout, rise of out starts the switch turn-off
+xn2 out buf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper 3.5 to trice_drvout
 
 * WIRE LOAD ESTIMATES
 cwin in vss 2f $ estimate, clock input route

@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,6 +75,15 @@ def test_match_presents_r_prime_with_losses():
     assert net["c_trap"] * net["l_trap"] * (2 * size_network.OMEGA) ** 2 == pytest.approx(1.0, rel=1e-9)
 
 
+def test_detuned_trap_still_presents_r_prime():
+    net = size_network.solve_match(80.0, detune=1.05)
+    z = size_network.match_input(net["l_match"], net["l_trap"], net["c_trap"], size_network.OMEGA,
+                                 size_network.C_WIRE_OUT)
+    assert z.real == pytest.approx(80.0, rel=1e-6)
+    assert abs(z.imag) < 1e-6
+    assert net["c_trap"] * net["l_trap"] * (2 * size_network.OMEGA) ** 2 == pytest.approx(1.05, rel=1e-9)
+
+
 def test_match_refuses_load_below_antenna():
     with pytest.raises(size_network.SizingError):
         size_network.solve_match(45.0)
@@ -81,10 +91,21 @@ def test_match_refuses_load_below_antenna():
 
 def test_hd2_worse_off_the_trap():
     corners = {name: size_network.mim_corner(name) for name in ("nom", "low", "high")}
-    net = size_network.size_network(10e-3, 0.9, corners, ql=1.4)
+    net = size_network.size_network(10e-3, 0.9, corners, ql=1.4, detune=1.0)
     assert net["hd2"]["nom"] < net["hd2"]["low"]
     assert net["hd2"]["nom"] < net["hd2"]["high"]
     assert -60 < net["hd2"]["nom"] < -30
+
+
+def test_centred_trap_balances_mim_corners():
+    # on 2f0 at nominal the low MIM corner is about 4 dB worse than the high one
+    corners = {name: size_network.mim_corner(name) for name in ("nom", "low", "high")}
+    exact = size_network.size_network(10e-3, 0.9, corners, ql=1.4, detune=1.0)
+    centred = size_network.size_network(10e-3, 0.9, corners, ql=1.4)
+    assert exact["hd2"]["low"] - exact["hd2"]["high"] > 3
+    assert abs(centred["hd2"]["low"] - centred["hd2"]["high"]) < 1
+    assert max(centred["hd2"].values()) < max(exact["hd2"].values()) - 1.5
+    assert 1.0 < centred["detune"] < 1.1
 
 
 def test_mim_corners_read_from_kit():
@@ -101,6 +122,94 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(size_network.SizingError, match="missing kit file"):
         size_network.mim_corner("nom")
+
+
+# CHARGE RECORDS
+# A drain ramp of 2 V/ns into 1 pF below 1 V and 0.2 pF above, with the midpoint following the drain
+# up to 1 V. To 3 V it takes 1.0 + 0.4 pC, so Q/V is 466.7 fF, and above the 1 V knee it stores the
+# energy of exactly 0.2 pF.
+
+def charge_record(path, low_cap=1e-12, high_cap=0.2e-12, knee=1.0, top=4.0, rows=None):
+    slope = 2e9
+    time = np.linspace(0, top / slope, 2001)
+    drain = slope * time
+    current = -np.where(drain < knee, low_cap, high_cap) * slope
+    mid = np.minimum(drain, knee)
+    lines = ["time v(d) i(vd) v(x1.mid)"]
+    lines += [f"{t:.6e} {v:.6e} {i:.6e} {m:.6e}" for t, v, i, m in zip(time, drain, current, mid)]
+    if rows is not None:
+        lines = lines[:rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_charge_equivalent_known_answer(tmp_path):
+    curve = size_network.read_curve(charge_record(tmp_path / "step.txt"))
+    assert size_network.charge_equivalent(curve, 3.0) == pytest.approx(466.7e-15, rel=2e-3)
+
+
+def test_swing_capacitance_known_answer(tmp_path):
+    curve = size_network.read_curve(charge_record(tmp_path / "step.txt"))
+    swing, knee = size_network.swing_capacitance(curve, 3.0)
+    assert knee == pytest.approx(1.0, abs=1e-3)
+    assert swing == pytest.approx(0.2e-12, rel=5e-3)
+
+
+def test_swing_of_linear_capacitance_is_itself(tmp_path):
+    curve = size_network.read_curve(charge_record(tmp_path / "linear.txt", low_cap=0.3e-12, high_cap=0.3e-12,
+                                                  knee=0.8))
+    swing, knee = size_network.swing_capacitance(curve, 3.0)
+    assert knee == pytest.approx(0.8, abs=1e-3)
+    assert swing == pytest.approx(0.3e-12, rel=2e-3)
+    assert size_network.charge_equivalent(curve, 3.0) == pytest.approx(0.3e-12, rel=2e-3)
+
+
+def test_swing_without_cascode_cut_off_fails(tmp_path):
+    curve = size_network.read_curve(charge_record(tmp_path / "open.txt", knee=5.0))
+    with pytest.raises(size_network.SizingError, match="never cuts off"):
+        size_network.swing_capacitance(curve, 3.0)
+
+
+def test_peak_beyond_ramp_fails(tmp_path):
+    curve = size_network.read_curve(charge_record(tmp_path / "short.txt", top=2.0))
+    with pytest.raises(size_network.SizingError, match="below the"):
+        size_network.charge_equivalent(curve, 3.0)
+
+
+def test_missing_charge_record_fails(tmp_path):
+    with pytest.raises(size_network.SizingError, match="missing charge record"):
+        size_network.read_curve(tmp_path / "absent.txt")
+
+
+def test_garbled_charge_record_fails(tmp_path):
+    path = charge_record(tmp_path / "garbled.txt")
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(size_network.SizingError, match="not numeric"):
+        size_network.read_curve(path)
+
+
+def test_drain_running_backwards_fails(tmp_path):
+    path = charge_record(tmp_path / "backwards.txt")
+    lines = path.read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    path.write_text("\n".join(lines))
+    with pytest.raises(size_network.SizingError, match="not monotonic"):
+        size_network.read_curve(path)
+
+
+def test_truncated_charge_record_fails(tmp_path):
+    with pytest.raises(size_network.SizingError, match="expected columns"):
+        size_network.read_curve(charge_record(tmp_path / "cut.txt", rows=5))
+
+
+def test_worst_is_largest_in_either_order():
+    assert size_network.worst_of({"ss_85_0v9": 400e-15, "ff_85_0v9": 480e-15}) == "ff_85_0v9"
+    assert size_network.worst_of({"ff_85_0v9": 480e-15, "ss_85_0v9": 400e-15}) == "ff_85_0v9"
+    assert size_network.worst_of({"ss_85_0v9": 480e-15, "ff_85_0v9": 400e-15}) == "ss_85_0v9"
+    with pytest.raises(size_network.SizingError):
+        size_network.worst_of({})
 
 
 # SWITCH AND NETLISTS, WITH NGSPICE
@@ -141,6 +250,20 @@ def test_charge_worst_is_low_supply(sized):
     charges = sized["switch"]["c_eq"]
     for corner in ("ss_85", "ss_m40", "ff_85"):
         assert charges[f"{corner}_0v9"] > charges[f"{corner}_1v2"]
+
+
+def test_swing_below_charge_equivalent(sized):
+    # the midpoint and the cascode channel hold charge only below the knee
+    charges, swings = sized["switch"]["c_eq"], sized["switch"]["c_swing"]
+    assert set(charges) == set(swings)
+    for key in charges:
+        assert 0.3 * charges[key] < swings[key] < 0.8 * charges[key], key
+
+
+def test_shunt_mim_makes_up_the_swing(sized):
+    net, switch = sized["network"], sized["switch"]
+    assert net["c_shunt_mim"] == pytest.approx(net["c_shunt"] - switch["c_swing_mean"], rel=1e-9)
+    assert switch["c_eq"][switch["worst"]] <= switch["allowance"]
 
 
 def test_network_netlist_holds_script_values(sized):
