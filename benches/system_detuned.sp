@@ -80,8 +80,9 @@ let vdd_v = v(vdd)
 let done = v(done)
 let win_lo = v(win_lo)
 let win_hi = v(win_hi)
-meas tran det_diff_mv avg v(det,det_ref) from=94.5n to=94.908n
-let det_diff_mv = det_diff_mv*1e3
+let difference = v(det) - v(det_ref)
+meas tran held avg difference from=94.5n to=94.908n
+let det_diff_mv = held*1e3
 echo "det_diff_mv = $&det_diff_mv"
 set wr_singlescale
 set wr_vecnames

@@ -19,11 +19,52 @@ the pair's current at ss (1.62 V, 85 C and -40 C, drain at 1 V) to the peak curr
 at 85 C and 0.48 at -40 C. The switch then runs current-limited with 0.4 to 0.55 V on the drain
 while it conducts, and the ss_hot rows of output power and efficiency are missed.
 
-Attempts at ss_hot, vpa 0.9 V (pout_0v9 needs 3 dBm, efficiency 18 %):
+Attempts at ss_hot (pout_0v9 needs 3 dBm at 0.9 V, efficiency 18 % at 0.9 and 1.2 V). The
+first was a scratch run of the pa deck with stand-ins for the detector and comparators, measured
+by ``benches/pa_post.py --no-curve``. The others are ``signoff sim signoff/trice.toml curve
+--corner ss_hot --at vpa=0.9,1.2`` on the netlists named (attempts 3 and 4 in scratch copies of
+the project with only the change named).
 
-1. First cut, network and switch as the script sized them (R 91.4 ohm, cascode 400 um):
-   -0.78 dBm and 9.8 %, scratch run of the pa deck with stand-ins for the detector and
-   comparators, measured by ``benches/pa_post.py --no-curve``.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt 0.9 V
+     - tt 1.2 V
+     - ss_hot 0.9 V
+     - ss_hot 1.2 V
+   * - 1. First cut (R 91.4 ohm, cascode 400 um, MIM from Q(Vpk)/Vpk)
+     - 3.63 dBm, 17.8 %
+     - 4.76 dBm, 17.2 %
+     - -0.78 dBm, 9.8 %
+     - not run
+   * - 2. MIM from the swing above the knee, 11 mW at the drain (R 83.1 ohm), trap centred,
+       leaner driver (the netlists as committed)
+     - 4.65 dBm, 22.6 %
+     - 6.56 dBm, 23.9 %
+     - 1.88 dBm, 15.8 %
+     - 2.90 dBm, 14.7 %
+   * - 3. As 2 with 12 mW at the drain (QL 1.7, cascode 490 um, nfet_01v8 204 um)
+     - 4.90 dBm, 22.0 %
+     - 6.88 dBm, 23.7 %
+     - 2.05 dBm, 15.0 %
+     - 3.05 dBm, 13.9 %
+   * - 4. As 2 with the MIM at the whole 0.685/(ωR), the switch not subtracted (outside the
+       specification's form)
+     - 4.58 dBm, 22.9 %
+     - 6.71 dBm, 26.1 %
+     - 2.12 dBm, 17.0 %
+     - 3.46 dBm, 17.0 %
+
+Analysis: driven by an ideal gate pulse at ss_hot (a scratch study), the PA of attempt 2 alone
+reaches 23.4 % at 0.9 V and 20.0 % at 1.2 V. Adding back only the switch gate's charging power
+at 1.62 V (about 1.65 mW) gives 17.8 % and 16.5 %, below the row before any driver loss. A
+further 1 dB of output power needs about 14 mW at the drain (R near 65 ohm), where R' nears 50
+ohm and the trap L-match can no longer hold HD2 5 dB inside its row. The product of the
+cascode's on-resistance and its drain charge is set by the kit and the charge check, and the
+switch carries 0.40 of the Class-E peak current at ss_hot whatever R is. We therefore hold
+``pout_0v9`` and ``efficiency`` at ss_hot as out of reach on the present form, with their best
+figures in ``signoff/pending``.
 
 Midpoint voltage
 ----------------
@@ -37,10 +78,26 @@ Short drain pulse
 -----------------
 
 With the MIM shunt capacitor set to the required shunt capacitance less the switch's charge
-equivalent from 0 V, the drain pulse rang back early. The charge equivalent counts the channel
-and midpoint charge spent below about 1 V, which the drain of a current-limited switch does not
-revisit. 300 fF of MIM beyond that value raised the scratch figures at vpa 0.9 V from 3.63 to
-4.07 dBm and 17.8 to 20.4 % at tt, and from -0.78 to 1.30 dBm and 9.8 to 14.9 % at ss_hot.
+equivalent from 0 V, the drain's off-state pulse ended about 60 ps early and rang back to about 1
+V before turn-on. The charge equivalent counts the channel and midpoint charge spent below the
+knee (the midpoint voltage at the peak, 0.67 to 1.26 V), which the drain of a current-limited
+switch never gets back. 300 fF of MIM beyond that value raised the scratch figures at vpa 0.9 V
+from 3.63 to 4.07 dBm and 17.8 to 20.4 % at tt. The script now sizes the MIM on the
+energy-equivalent capacitance of the swing above the knee, measured with ngspice on the switch
+netlist, while the charge equivalent from 0 V stays the pass/fail check.
+
+HD2 rule and the trap
+---------------------
+
+With the trap's notch exactly on 2f0, the low MIM corner (-12 %) detuned it and failed the
+script's HD2 margin above about 10.5 mW at the drain. The notch is now centred between the MIM
+corners (L_t·C_t·(2ω)² = 1.04).
+
+Scratch runs against signoff
+----------------------------
+
+Scratch decks run without signoff's compatibility mode (ngbehavior=hsa) gave 0.15 dB less than
+signoff at ss_hot. The sizing script now starts ngspice with the same lines.
 
 Driver edges and duty cycle
 ---------------------------
@@ -51,7 +108,15 @@ gate's fall was slower at three of four stages. A larger last stage with a p to 
 to 2.9, and the four devices on the falling path 12 % over the taper, gave 50.0 %. Edges of
 40 ps at 10 to 90 % on both sides into 0.25 pF need about 7 mW, against a budget of 3.5 mW, so
 the fall (the switch's turn-off) was given 39 ps at 10 to 90 % and the rise 39 ps at 20 to 80 %.
-The driver then takes 4.8 mW at tt.
+The driver then took 4.8 mW at tt.
+
+The second pass traded the rise (turn-on at zero voltage matters less) for power. A last stage
+of 36/32 um with a skewed taper gives a 113 ps rise, a 47 ps fall, 53 % duty at tt (57 % at
+ss_hot) and 3.6 mW. A 30 um last-stage pfet reached only 1.51 V at ss_hot with a 150 ps rise and
+gave -0.2 dBm. Skewing the NAND pull-up and first pull-down with 1.2 to 1.5 um devices made the
+low phase vanish, so the switch stayed on (16 mW from vpa, -50 dBm out). The skew is held to a p
+to n ratio of 2.8 in the inverters, with a balanced NAND. These depart from the architecture's
+driver budgets of 50 ± 3 % duty and 40 ps edges on purpose.
 
 Charge deck with no junction areas
 ----------------------------------
@@ -68,3 +133,33 @@ sky130_fd_sc_hd buffers through dac_bridge. Without the buffers, or with a maxim
 ps, it ran. A bisection of the deck's options found that a charge tolerance of 1e-16 (the
 default is 1e-14) lets it through, so the system deck sets ``chgtol=1e-16``. The typical run then
 takes 6 minutes.
+
+Comparator input stage
+----------------------
+
+The planned comparator, a PMOS StrongARM with the threshold capacitor stacked on det_ref, failed
+in simulation. An LVT PMOS pair large enough for the offset budget (about 40 um² a device) kicked
+det up by about 0.2 V and the floating reference by 0.35 V at the strobe and decided wrongly with
+9 mV of overdrive. A regular pfet_01v8 pair needs more than 1.1 V of gate drive at ss_cold. The
+comparator now has two matched 1.35 pF flying capacitors whose top plates are sampled to a
+common level of 0.56 vdd. The det capacitor's bottom plate is sampled to thr and the reference
+capacitor's to vss, and at stack both move onto det and det_ref. The NMOS StrongARM then sees
+common + det - thr against common + det_ref, decides near common + det_ref (about 1.0 V at
+ss_cold, in strong inversion), and both inputs share one charge-sharing gain.
+
+Further failures on the way, each with its fix:
+
+- The det switch at 0.73 V had several times the resistance of the det_ref switch at 0.14 V, so
+  kickback became more than 30 mV of offset. The stack switches now open before the strobe, so
+  both inputs float as identical chains while the latch decides.
+- Transmission gates at the common level (0.91 V on 1.62 V) barely conducted at ss_cold. All
+  switches are LVT.
+- Top and bottom plates released together let the bottom plate move through the thr pin's 1
+  kohm and gave 5 mV at ff_hot. The bottom switches now open two gate delays later.
+- The NAND latch loaded the StrongARM's outputs unequally with its state, and tt decisions went
+  the wrong way. Inverter pairs now sit in front of the latch.
+- Drain-to-gate feedback of the floating gates cancelled most of the input difference, leaving
+  the cross pair's mismatch to decide (9.3 mV sigma over 20 samples). 12 fF neutralization and
+  20 fF cross capacitors bring it to 2.8 mV.
+- A 0.5 ns preset in the comparator bench left q undefined at ff_hot, because the operating
+  point starts the latch metastable. The bench presets for 3 ns before the burst.
