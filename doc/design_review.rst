@@ -50,14 +50,18 @@ Serious
    * - 6
      - Function with fixed thresholds: det_ref moves from about 0.8 V to 1.24 V over corners, so
        a second input pair on one tail misjudges a 3 to 4 dBm PA
-     - Each comparator stacks a MIM flying capacitor, charged to its ground-referenced
-       threshold pin, on det_ref
-     - Row ``function`` at every corner with the same threshold pins
+     - Each comparator subtracts its ground-referenced threshold pin on MIM flying capacitors.
+       The plan stacked one capacitor on det_ref. The built comparator samples a matched pair
+       (bottom plates to thr and vss, top plates to a common level) and moves them onto det and
+       det_ref, because the single stacked capacitor failed in simulation (see the design notes)
+     - Row ``function`` at every corner with the same threshold pins; rows ``cmp_offset``,
+       ``cmp_decision`` and ``cmp_headroom``
    * - 7
      - The typical curve over vpa 0.7 to 1.4 V spans 6 dB, and cmp_hi is never 1, so a stuck
        cmp_hi passes
      - Curve over vpa 0.45 to 1.8 V, a reader that fails outside it, and a third system
-       sequence with both thresholds below the PA's level
+       sequence with both thresholds below the PA's level. The curve reaches only about 8 dBm,
+       so thr_hi sits at 7.5 dBm rather than 11 dBm
      - Tests of the curve reader; the three sequences of the system bench
    * - 8
      - Crossings outside CI missed fast and hot at low supply
@@ -139,9 +143,12 @@ Second reading
      - At ss and 1.62 V the cascode saturates far below the Class-E peak current of
        3.6·Veff/R, and width cannot cure it because the charge limit and the current need both
        scale with 1/R
-     - Still open. The script reports the ratio of the switch's current at ss to the peak
-       current. See the design notes for the simulated figures
-     - Rows ``pout_0v9`` and ``efficiency`` at ss_hot (corners run in CI)
+     - Held. Simulation confirms it (0.40 of the peak current at ss_hot). The cascode uses the
+       whole charge allowance, the nfet_01v8 is sized wider than the loss balance, and the MIM
+       is sized on the swing above the knee. ss_hot still misses 3 dBm and 18 %, and four
+       recorded attempts with an analysis in the design notes hold the two rows out of reach on
+       this form. The script prints the current ratio at ss and both temperatures
+     - Rows ``pout_0v9`` and ``efficiency`` at ss_hot (pending with their best figures)
    * - 21
      - With pa_en high done never rose, and a start held until done restarted the test and
        cleared the bits
@@ -151,9 +158,12 @@ Second reading
      - System bench, whose first sequence holds start high past done
    * - 22
      - Fixed thresholds at vpa 1.2 V pass a PA that loses 6 dB in a detuned network
-     - Partly fixed. The test program runs the PA from 0.9 V, with thr_lo at the typical
-       curve's 1 dBm level. A sequence with a detuned network is not built yet
-     - System bench at vpa 0.9 V; the detuned sequence is pending
+     - Fixed. The test program runs the PA from 0.9 V, with thr_lo at the typical curve's
+       1 dBm level and thr_hi at its 7.5 dBm level (the curve ends near 8 dBm because the switch
+       limits the current). A bench with a detuned network, 2.9 pF across the drain, must read
+       below
+     - Row ``function_detuned`` (bench ``system_detuned``, every corner); the test that holds
+       both decks' thresholds to the curve
    * - 23
      - Pout and efficiency, which the specification judges on the extracted circuit, sit in a
        configuration that judges schematics

@@ -25,7 +25,43 @@ still sit inside the shunt capacitance, with MIM making up the rest.
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of `signoff run signoff/trice.toml` on commit 2e9a7c4 (20 minutes
+on 8 cores). Every figure is from the schematic (transistors with junction areas and estimated
+wire loads), because no block is drawn yet. Rows at every corner give the worst corner. That run
+was made before the two rows missed at ss_hot were entered in `signoff/pending`, so its verdict
+was `SIGNOFF FAIL`. They are listed there now with every row not built yet. The last five rows
+are the project's own.
+
+At typical (same run), the PA gives 4.65 dBm and 22.6 % at vpa 0.9 V, 23.9 % at 1.2 V, takes
+14.8 mW in all at 1.0 V, and keeps HD2 at -37.3 dBc and the nfet_01v8's peak drain-source
+voltage at 1.32 V (vpa 1.2 V). The detector's error, mean and 3 sigma of 20 mismatch samples,
+is -0.43 to +0.41 dB at vpa 0.9 V.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power into 50 ohm at a 0.9 V PA supply | at least 3 | 1.88 | dBm | ss_hot vpa=0.9 | 1.88 | 4.891 | missed on the schematic |
+| Overall efficiency, RF out over all DC power including the driver | at least 18 | 14.741 | % | ss_hot vpa=1.2 | 14.741 | 24.517 | missed on the schematic |
+| Peak drain-source voltage of the nfet_01v8 switch | at most 1.9 | 1.3192 | V | tt vpa=1.2 | 1.2572 | 1.3192 | met on the schematic |
+| Second harmonic at the antenna | at most -25 | -30.62 | dBc | ss_cold vpa=0.9 | -37.25 | -30.62 | met on the schematic |
+| Total DC power of both supplies | at most 22 | 14.849 | mW | tt vpa=1.0 | 14.849 | 14.849 | met on the schematic |
+| Overall efficiency at typical (stretch) | at least 30 | 22.587 | % | tt vpa=0.9 | 22.587 | 23.932 | missed on the schematic (stretch) |
+| Output power inferred from the detector through the typical curve, untrimmed, 50 ns after enable; mean and 3 sigma of mismatch | at least -2, at most 2 | -1.181 | dB | ff_hot vpa=0.9, 3sigma of 20 samples | -1.181 | 1.0608 | met on the schematic |
+| Time from enable until the inferred power stays within 2 dB of the output power | at most 50 | 10.612 | ns | ss_hot vpa=0.9 sample 6 | 4.898 | 10.612 | met on the schematic |
+| Wrong window bits over the test sequences of the whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong window bits over the test sequences of the whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output power of the model against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
+| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Violations after routing | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Comparator trip point against its threshold pin, mean and 3 sigma of mismatch | at least -10, at most 10 | -9.5748 | mV | tt, 3sigma of 20 samples | -9.5748 | 7.4744 | met on the schematic |
+| Comparator decision from strobe at 10 mV overdrive | at most 2 | 1.3277 | ns | ss_hot | 0.6433 | 1.3277 | met on the schematic |
+| Comparator decision with det - det_ref above 0.6 V, the input common-mode headroom | at most 2 | 0.89408 | ns | ss_hot | 0.5264 | 0.89408 | met on the schematic |
+| Detector settling to 95 % of its held difference after the RF burst starts | at most 30 | 13.527 | ns | ss_hot | 9.4086 | 13.527 | met on the schematic |
+| Wrong window bits when the output network is detuned and the part must read below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## Running it
 
