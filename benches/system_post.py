@@ -1,5 +1,4 @@
-"""Window errors of the system bench, read from the record that benches/system.sp writes."""
-
+#!/usr/bin/env python3
 import argparse
 import math
 import os
@@ -97,7 +96,7 @@ def parse_expected(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Window errors of the system bench")
     parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/system.txt")
     parser.add_argument("--expect", default="00,10,11",
                         help="win_lo win_hi after each sequence, comma separated (default 00,10,11)")

@@ -39,27 +39,22 @@ class DetectorCurve:
 
     def power_dbm(self, diff_mv):
         """Inferred output power for one detector difference, never extrapolated."""
-        diff_mv = float(diff_mv)
-        low, high = self.diff_range_mv
-        if not math.isfinite(diff_mv):
-            raise CurveError(f"{self.source}: detector difference {diff_mv} is not a number")
-        if diff_mv < low or diff_mv > high:
-            raise OutsideCurve(
-                f"{self.source}: detector difference {diff_mv:.2f} mV lies outside "
-                f"the curve ({low:.2f} to {high:.2f} mV)")
-        return float(np.interp(diff_mv, self.det_diff_mv, self.pout_dbm))
+        return self._lookup(diff_mv, self.det_diff_mv, self.pout_dbm, "detector difference", "mV")
 
     def difference_mv(self, pout_dbm):
         """Detector difference at one output power, the inverse lookup, never extrapolated."""
-        pout_dbm = float(pout_dbm)
-        low, high = float(self.pout_dbm[0]), float(self.pout_dbm[-1])
-        if not math.isfinite(pout_dbm):
-            raise CurveError(f"{self.source}: output power {pout_dbm} is not a number")
-        if pout_dbm < low or pout_dbm > high:
+        return self._lookup(pout_dbm, self.pout_dbm, self.det_diff_mv, "output power", "dBm")
+
+    def _lookup(self, value, known, wanted, name, unit):
+        value = float(value)
+        low, high = float(known[0]), float(known[-1])
+        if not math.isfinite(value):
+            raise CurveError(f"{self.source}: {name} {value} is not a number")
+        if value < low or value > high:
             raise OutsideCurve(
-                f"{self.source}: output power {pout_dbm:.2f} dBm lies outside "
-                f"the curve ({low:.2f} to {high:.2f} dBm)")
-        return float(np.interp(pout_dbm, self.pout_dbm, self.det_diff_mv))
+                f"{self.source}: {name} {value:.2f} {unit} lies outside "
+                f"the curve ({low:.2f} to {high:.2f} {unit})")
+        return float(np.interp(value, known, wanted))
 
     def contains(self, diff_mv):
         low, high = self.diff_range_mv
