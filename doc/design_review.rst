@@ -46,7 +46,8 @@ Serious
        so the pair sits in weak inversion and the latch keeps an old result
      - The comparator's inputs are in strong inversion from det_ref to det_ref + 0.6 V at
        ss_cold
-     - Row ``function`` at ss_cold; the comparator bench's headroom and decision-time figures
+     - Row ``function`` at ss_cold; rows ``cmp_headroom`` and ``cmp_decision`` of the
+       comparator bench at every corner
    * - 6
      - Function with fixed thresholds: det_ref moves from about 0.8 V to 1.24 V over corners, so
        a second input pair on one tail misjudges a 3 to 4 dBm PA
@@ -102,7 +103,8 @@ Minor
        simulated
      - A 30 ns settling row of the project's own; the enable edge is stepped across one RF
        period in the crossings
-     - Row ``detector_settle``; the crossings record (not run yet)
+     - Rows ``detector_settle`` and ``det_settle_budget`` (30 ns); the crossings record (not
+       run yet)
    * - 14
      - The detector read at one instant hides the hold capacitor's ripple
      - det_error_db is the worse of the least and greatest difference over one RF period
@@ -110,11 +112,12 @@ Minor
    * - 15
      - No row samples the comparators' mismatch
      - A comparator bench with 20 mismatch samples and an offset row
-     - The ``cmp`` bench
+     - Row ``cmp_offset`` (20 samples, mean and 3 sigma within 10 mV)
    * - 16
      - done rises while the burst is still running
      - done rises when the burst ends
-     - System bench; the sequencer's own bench (not built yet)
+     - System bench (done is read after each burst); the sequencer's own bench (not built
+       yet)
    * - 17
      - At ff_hot thin-oxide gates see 1.98 V, above the models' stated 1.95 V
      - The datasheet says so
