@@ -1,5 +1,6 @@
 TRICE whole circuit with the test-mode sequencer, three test sequences
 .include $ROOT/spice/trice_core.spice
+.include $ROOT/benches/test_sequencer.spice
 
 * TEST PROGRAM
 * The test runs the PA from 0.9 V whatever the corner, so a part that only just meets the
@@ -18,6 +19,7 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa_test}
+vvss vss 0 0
 
 * TESTER SIGNALS
 * Sequence 1 runs with the RF clock parked low and start held high past done, sequence 2 with
@@ -37,26 +39,8 @@ rthrlo thr_lo_s thr_lo 1k
 vthrhi thr_hi_s 0 pwl(0 {thr_hi_v} 400n {thr_hi_v} 401n {thr_lo_v})
 rthrhi thr_hi_s thr_hi 1k
 
-* SEQUENCER IN ICARUS
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trice_seq_cosim.vvp"]
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-aadc [clk rst_n start pa_en cmp_lo cmp_hi] [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] to_logic
-aseq [d_clk d_rst_n d_start d_pa_en d_cmp_lo d_cmp_hi] [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] sequencer
-adac [d_pa_on d_stack d_strobe d_win_lo d_win_hi d_done] [pa_on_b stack_b strobe_b win_lo_b win_hi_b done_b] to_analog
-
-* OUTPUT BUFFERS
-xbuf_pa pa_on_b vss vss vdd vdd pa_on sky130_fd_sc_hd__buf_2
-xbuf_stack stack_b vss vss vdd vdd stack sky130_fd_sc_hd__buf_2
-xbuf_strobe strobe_b vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
-xbuf_win_lo win_lo_b vss vss vdd vdd win_lo sky130_fd_sc_hd__buf_2
-xbuf_win_hi win_hi_b vss vss vdd vdd win_hi sky130_fd_sc_hd__buf_2
-xbuf_done done_b vss vss vdd vdd done sky130_fd_sc_hd__buf_2
-vvss vss 0 0
-* tester pins
-cwin_lo win_lo 0 2p
-cwin_hi win_hi 0 2p
-cdone done 0 2p
+* SEQUENCER
+xseq clk rst_n start pa_en cmp_lo cmp_hi pa_on stack strobe win_lo win_hi done vdd vss test_sequencer
 
 * TRICE
 x1 rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd vss trice_core
