@@ -69,8 +69,8 @@ figures in ``signoff/pending``.
 Midpoint voltage
 ----------------
 
-At R 114 ohm a 60 um nfet_01v8, sized where its conduction loss equals the driver's CV²f, gave
-1.4 dBm at tt. Doubling it gave 3.4 dBm. The cause is the midpoint voltage, which subtracts from
+In scratch runs of the pa deck at R 114 ohm, a 60 um nfet_01v8, sized where its conduction loss
+equals the driver's CV²f, gave 1.4 dBm at tt. Doubling it gave 3.4 dBm. The cause is the midpoint voltage, which subtracts from
 the cascode's gate drive while the cascode saturates. The script now also holds the nfet_01v8's
 on-resistance to half the cascode's.
 
@@ -102,7 +102,9 @@ signoff at ss_hot. The sizing script now starts ngspice with the same lines.
 Driver edges and duty cycle
 ---------------------------
 
-The first driver (last stage 16/36 um) gave 104/70 ps edges and 57 % duty cycle into 0.25 pF,
+Driver figures come from a scratch bench of the two driver cells into a kit nfet_01v8 load
+(``signoff sim`` on a scratch configuration) and, for the second pass, from scratch copies of the
+pa deck. The first driver (last stage 16/36 um) gave 104/70 ps edges and 57 % duty cycle into 0.25 pF,
 because pfet_01v8 drives about 3.4 times less per um than nfet_01v8 here and the path to the
 gate's fall was slower at three of four stages. A larger last stage with a p to n ratio of 2.3
 to 2.9, and the four devices on the falling path 12 % over the taper, gave 50.0 %. Edges of
@@ -146,6 +148,9 @@ common level of 0.56 vdd. The det capacitor's bottom plate is sampled to thr and
 capacitor's to vss, and at stack both move onto det and det_ref. The NMOS StrongARM then sees
 common + det - thr against common + det_ref, decides near common + det_ref (about 1.0 V at
 ss_cold, in strong inversion), and both inputs share one charge-sharing gain.
+
+The figures in this section come from ``signoff sim signoff/trice.toml cmp`` (20 samples where
+a sigma is given) on scratch variants of the comparator, which are not kept.
 
 Further failures on the way, each with its fix:
 
