@@ -4,8 +4,8 @@ TRICE detector and comparator bench, offset, decision time, headroom and settlin
 * det - det_ref passes 0.6 V at every corner, and strobes 50 ns after the burst starts as the
 * sequencer does. The other runs keep the RF off, where det equals det_ref but for the follower
 * pair's mismatch, and search thr_a for the trip point, because a run without RF takes about a
-* second. Note that the offset with det - det_ref at 0.5 V differs from the one found near zero
-* by up to 5 mV (ff_hot).
+* second. Note that the offset with det - det_ref near 0.5 V differs from the one found near zero
+* by a few mV (scratch searches, up to 3.2 mV at ff_hot).
 .param amp=1.6
 .param thr_a=0.55
 .param thr_b=0.06

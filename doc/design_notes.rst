@@ -9,20 +9,24 @@ Cascode current at ss
 ---------------------
 
 The nfet_g5v0d10v5 cascode, with its gate on the 1.62 V rail at ss, saturates far below the
-Class-E peak switch current of 3.6·Veff/R. A DC operating point of the pair (nfet_01v8 120 um
-under nfet_g5v0d10v5 250 um, drain at 1 V) gave 11.1 mA at ss and 85 C, 13.4 mA at ss and
--40 C, and 18.4 mA at tt. The drain charge equivalent Q(Vpk)/Vpk from 0 to 3.65 V measured 0.89
+Class-E peak switch current of 3.6·Veff/R. In scratch ngspice decks on the kit's combined
+library, a DC operating point of the pair (nfet_01v8 120 um under nfet_g5v0d10v5 250 um, drain
+at 1 V) gave 11.1 mA at ss and 85 C, 13.4 mA at ss and
+-40 C, and 18.4 mA at tt. The drain charge equivalent Q(Vpk)/Vpk from 0 to 3.65 V, from a 1 ns
+drain ramp with the gate low, measured 0.89
 fF per um of cascode width at ss and 1.07 fF/um at ff. Because the charge limit and the current
 need both scale with 1/R, no choice of R lifts the ratio. The sizing script prints the ratio of
 the pair's current at ss (1.62 V, 85 C and -40 C, drain at 1 V) to the peak current at vpa
-1.2 V. With the first cut (nfet_01v8 164 um under nfet_g5v0d10v5 400 um, R 91.4 ohm) it is 0.39
+1.2 V. In its table for the first cut (nfet_01v8 164 um under nfet_g5v0d10v5 400 um, R 91.4
+ohm) it is 0.39
 at 85 C and 0.48 at -40 C. The switch then runs current-limited with 0.4 to 0.55 V on the drain
 while it conducts, and the ss_hot rows of output power and efficiency are missed.
 
 Attempts at ss_hot (pout_0v9 needs 3 dBm at 0.9 V, efficiency 18 % at 0.9 and 1.2 V). The
 first was a scratch run of the pa deck with stand-ins for the detector and comparators, measured
 by ``benches/pa_post.py --no-curve``. The others are ``signoff sim signoff/trice.toml curve
---corner ss_hot --at vpa=0.9,1.2`` on the netlists named (attempts 3 and 4 in scratch copies of
+--corner tt`` and ``--corner ss_hot``, each ``--at vpa=0.9,1.2``, on the netlists named. The
+full ``signoff run`` on commit 2e9a7c4 gave the same figures for attempt 2 (attempts 3 and 4 in scratch copies of
 the project with only the change named).
 
 .. list-table::
@@ -168,3 +172,21 @@ Further failures on the way, each with its fix:
   20 fF cross capacitors bring it to 2.8 mV.
 - A 0.5 ns preset in the comparator bench left q undefined at ff_hot, because the operating
   point starts the latch metastable. The bench presets for 3 ns before the burst.
+
+Curve shorter than the test program
+-----------------------------------
+
+The first typical curve (``make curve``, vpa 0.45 to 1.8 V) runs from -1.47 to 7.98 dBm,
+because the current-limited switch gains little above 1.2 V. The planned high threshold at 11
+dBm lay outside it, and the curve reader refused it. The test program now puts thr_hi at the
+curve's 7.5 dBm level, above the highest output at 0.9 V (4.89 dBm at ff_hot) plus the
+detector's 2 dB.
+
+Measurement slips in the benches
+--------------------------------
+
+- The pa post script refused a correct record, because the settling window of exactly 147 RF
+  periods ended on the enable's fall and a strict time comparison failed by rounding. It now
+  allows 1 ps.
+- The first detuned-part run stopped on ``meas ... avg v(det,det_ref)``, which ngspice does not
+  take as a vector in a measure. The deck now forms the difference with ``let`` first.

@@ -146,7 +146,8 @@ Second reading
      - At ss and 1.62 V the cascode saturates far below the Class-E peak current of
        3.6·Veff/R, and width cannot cure it because the charge limit and the current need both
        scale with 1/R
-     - Held. Simulation confirms it (0.40 of the peak current at ss_hot). The cascode uses the
+     - Held. Simulation confirms it (0.40 of the peak current at ss_hot in the sizing
+       script's table). The cascode uses the
        whole charge allowance, the nfet_01v8 is sized wider than the loss balance, and the MIM
        is sized on the swing above the knee. ss_hot still misses 3 dBm and 18 %, and four
        recorded attempts with an analysis in the design notes hold the two rows out of reach on
