@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 BUILD  := build
 CURVE_POINTS := 0.45,0.6,0.75,0.9,1.05,1.2,1.35,1.5,1.65,1.8
 
-.PHONY: all requirements rtl layout extract curve-build curve crossings check test signoff system clean
+.PHONY: all requirements rtl layout extract curve-build curve crossings records datasheet check test signoff system clean
 
 all: rtl layout extract curve-build
 
@@ -69,3 +69,28 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL RECORDS, OUTSIDE CI
+RECORD_RUNS := $(BUILD)/records
+
+records: requirements all
+	rm -rf $(RECORD_RUNS)
+	signoff sim records/trice_records.toml model_records -j 3 --corner tt,ss_cold,ss_hot,ff_hot --out $(RECORD_RUNS)/corners
+	signoff sim records/trice_records.toml model_records -j 3 --corner tt --at temp=-40,0,27,55,85 --out $(RECORD_RUNS)/temp
+	signoff sim records/trice_records.toml model_records -j 3 --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --out $(RECORD_RUNS)/vdd
+	signoff sim signoff/trice.toml pa --corner tt --at vpa=0.9 --samples 0 --out $(RECORD_RUNS)/waves
+	$(PYTHON) tools/model_records.py --corners $(RECORD_RUNS)/corners --temp-vdd $(RECORD_RUNS)/temp $(RECORD_RUNS)/vdd \
+		--run "make records of commit $$(git rev-parse --short HEAD)" --out data/model_records
+
+# DATASHEET
+# The labels name the runs behind the inputs, e.g. VALUES_RUN="signoff run of commit abc1234".
+DATASHEET_VALUES := $(BUILD)/signoff/trice/spec/values.csv
+DATASHEET_WAVEFORM := $(RECORD_RUNS)/waves/spec/pa/tt_vpa_0.9/pa.txt
+CURVE_RUN ?= make curve, committed in $(shell git log -1 --format=%h -- data/detector_curve_tt.csv)
+
+datasheet: requirements
+	$(PYTHON) tools/datasheet_plots.py --values $(DATASHEET_VALUES) \
+		--vpa-sweep data/model_records/pout_vs_vpa.csv --temp-vdd-sweep data/model_records/pout_vs_temp_vdd.csv \
+		--waveform $(DATASHEET_WAVEFORM) --curve data/detector_curve_tt.csv \
+		--run values="$(VALUES_RUN)" --run records="$(RECORDS_RUN)" --run waveform="$(WAVEFORM_RUN)" \
+		--run curve="$(CURVE_RUN)" --out doc

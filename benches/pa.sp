@@ -35,7 +35,7 @@ rant rf_out 0 50
 
 .control
 set num_threads=1
-save v(pa_on) v(rf_out) v(x1.xsw.mid) v(vpa_s) v(vdd_s) v(vdd) v(det) v(det_ref) i(vvpa) i(vvdd)
+save v(pa_on) v(rf_out) v(x1.xsw.mid) v(x1.d) v(x1.g) v(vpa_s) v(vdd_s) v(vdd) v(det) v(det_ref) i(vvpa) i(vvdd)
 tran 4p 75n 0 4p
 let pa_on = v(pa_on)
 let rf_out = v(rf_out)
@@ -46,8 +46,10 @@ let vdd_v = v(vdd_s)
 let idd = -i(vvdd)
 let det = v(det)
 let det_ref = v(det_ref)
+let d = v(x1.d)
+let g = v(x1.g)
 set wr_singlescale
 set wr_vecnames
-wrdata pa.txt pa_on rf_out mid vpa_v ipa vdd_v idd det det_ref
+wrdata pa.txt pa_on rf_out mid vpa_v ipa vdd_v idd det det_ref d g
 .endc
 .end

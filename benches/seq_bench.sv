@@ -1,3 +1,4 @@
+// Self-checking testbench of the sequencer around a behavioural model of the PA, detector and comparators.
 `timescale 1ns / 1ps
 
 module seq_bench;

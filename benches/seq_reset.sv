@@ -1,3 +1,4 @@
+// Reset test of the sequencer with unknown and toggling inputs.
 `timescale 1ns / 1ps
 
 module seq_reset;

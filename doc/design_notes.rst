@@ -353,3 +353,31 @@ so the miss comes from a mean shift of +3.8 to +8.4 mV at -40 C that grows with 
 three rows hold at tt, ss_hot and ff_hot. No fix has been tried yet, and the rows stand in
 ``signoff/pending``.
 
+
+Behavioural model against the transistors
+-----------------------------------------
+
+The first model took the pair as one DC table I(vg, vd) with the drain charge of a gate-low
+ramp, and a stiff vpa at the feed coil. Its bench (``signoff sim signoff/trice.toml model``,
+extracted switch, vpa 1.2 V) read 6.26 dBm at tt against 5.53 dBm on the pa deck, and
+2.56 against 1.53 dBm at ss_hot. Two scratch copies of the pa deck at tt and 1.2 V found the
+causes:
+
+- An ideal vpa source in place of the package bond wire gave 5.80 dBm. The feed coil's RF
+  current returns through trice_net's two vpa banks and the bond wire, which the model did
+  not have. The model now carries the bond wire (read from the pa deck), the direct bank and
+  the damped bank (both measured at the corner in the charge deck).
+- A zero-volt source in series with the switch drain gave its current. On the transistor
+  trajectory, the pair table plus dq/dt reproduced it except at the switching edges, and the
+  switch dissipated 7.27 mW against 6.83 mW from the table. The midpoint (about 0.6 pF) sits
+  near 0.12 V while the switch is on, charges from the drain through the cascode after
+  turn-off while the drain is still low, and is discharged through the nfet_01v8 at turn-on.
+  A single-node table returns that charge to the drain instead. The model now carries the
+  midpoint as a node, with the nfet_01v8 swept with its drain tied to the midpoint, the
+  cascode swept with the nfet_01v8 off, and the midpoint capacitance from its admittance at
+  100 MHz with the drain at 2 V.
+
+With both, the bench gave errors of 0.002 to 0.211 dB over the four corners at vpa 0.9 and
+1.2 V, the largest at tt and 1.2 V, where the model now reads 0.21 dB low. The one-dimensional
+midpoint charge leaves about 36 fF of gate-to-midpoint and 47 fF of drain-to-midpoint coupling
+out, which a scratch check of the midpoint equation on the transistor trajectory showed.

@@ -34,8 +34,8 @@ Serious
      - Efficiency at ss_hot: conduction loss in this form is 3.14 Ron/R of Pout, not 1.365 Ron/R
      - Switch budget 1/(1 + 3.14 Ron/R); the nfet_01v8 is sized where its loss equals the
        driver's CV²f
-     - Row ``efficiency``; later the model's loss term against the transistors
-       (``model_agreement``, not built yet)
+     - Row ``efficiency``; the model's conduction and turn-off loss terms, printed by the
+       ``model`` bench at every corner, and ``model_agreement``
    * - 4
      - The switch check passes a 300 um cascode on its small-signal Coss while its charge from 0
        to the peak exceeds the shunt capacitance's
@@ -120,21 +120,21 @@ Minor
    * - 16
      - done rises while the burst is still running
      - done rises when the burst ends
-     - System bench (done is read after each burst); the sequencer's own bench (not built
-       yet)
+     - System bench (done is read after each burst); ``logic_bench`` checks the cycle of done
    * - 17
      - At ff_hot thin-oxide gates see 1.98 V, above the models' stated 1.95 V
      - The datasheet says so
-     - Datasheet (not written yet)
+     - ``doc/datasheet.rst``, operating conditions
    * - 18
      - "Nearly four times the switch capacitance" holds only at equal load resistance
      - The rationale says so
-     - Datasheet (not written yet)
+     - ``doc/datasheet.rst``, introduction
    * - 19
      - A planted fault on a row with mismatch samples reruns 160 runs
      - Planted circuit faults aim at rows without samples
      - ``trap_tuned_to_f0`` on ``hd2`` (8 pa runs) and ``drain_plate_on_met1`` on the switch's
-       own bench; the two later faults are not built yet
+       own bench, ``driver_taper_swapped`` on ``model_pout_typical`` (one model run at tt) and
+       ``strobe_one_cycle_early`` on the sequencer's bench
 
 Second reading
 --------------
@@ -208,21 +208,23 @@ One reviewer read the revised plan with the built netlists and benches, by hand 
        conducts near the cascode's knee
      - The model takes the pair's I(Vg, Vd) table, the driver's gate waveform and the drain's
        C(V) from block runs at the corner
-     - ``model_agreement``, not built yet
+     - ``model_agreement`` at every corner and vpa 0.9 and 1.2 V. The pair table alone still
+       read 0.7 dB high at tt and 1.0 dB at ss_hot, so the model also carries the switch's
+       midpoint as a node and the PA supply's bond wire and decoupling (see the design notes)
    * - 26
      - The model-moving fault has no item that can fail, because the model tracks the faulted
        netlist
      - A row of the project's own on the model's predicted output power at typical catches it
-     - The model-moving fault, not built yet
+     - The fault ``driver_taper_swapped``, caught by ``model_pout_typical``
    * - 27
      - The logic bench cannot catch a strobe one cycle early
      - The bench checks the cycle of every control edge, and its comparator model returns x
        unless stack was high for a whole cycle before strobe
-     - ``logic_bench`` and the logic fault, not built yet
+     - ``logic_bench`` and the fault ``strobe_one_cycle_early``
    * - 28
      - The reset test fails on the sequencer as built, because pa_on follows pa_en
      - The reset test holds pa_en at a known level and leaves the other inputs unknown
-     - ``logic_reset``, not built yet
+     - ``logic_reset``, at both levels of pa_en
    * - 29
      - CI on a 2-core machine has little headroom once every pa run moves onto extracted
        netlists
