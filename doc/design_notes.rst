@@ -348,11 +348,39 @@ Comparator offset at ss_cold
 
 With cmp_offset run at every corner and the two rows at the thresholds' levels added, the CI run
 on commit daf9a0a gave 3 sigma bands of -2.7 to +10.4 mV near zero, +1.6 to +15.2 mV near
--1 dBm and +0.3 to +13.0 mV near 6.4 dBm at ss_cold, 20 samples each. The sigma is about 2.2 mV,
-so the miss comes from a mean shift of +3.8 to +8.4 mV at -40 C that grows with the level. The
-three rows hold at tt, ss_hot and ff_hot. No fix has been tried yet, and the rows stand in
-``signoff/pending``.
+-1 dBm and +0.3 to +13.0 mV near 6.4 dBm at ss_cold, 20 samples each. The sigma was about
+2.2 mV, and the nominal offsets were +4.2, +9.1 and +7.2 mV.
 
+Scratch copies of the cmp deck at ss_cold, without mismatch, found the cause inside trice_cmp:
+
+- With det and det_ref from ideal sources and the second comparator removed, the offset near
+  zero stayed at 4.2 mV, so the detector was not the cause.
+- A first decision of "det high" in place of the bench's "det low" moved the offset from +4.2
+  to -3.7 mV, also with 194 ns of sampling. The comparator leaned toward its previous decision.
+- The floating gates fell from 1.0 V to about 0.72 V during the decision, which left the pair
+  near its threshold at -40 C. The latch then regenerated slowly, both outputs sagged together
+  and q could read wrong within about 3 mV of the trip point.
+- At the threshold levels, the 2 pF flying capacitors did not fully reset through the
+  top-plate switches in the 14 ns that the level searches sample after their clearing strobe.
+
+Attempts, nominal offsets near zero, near -1 dBm and near 6.4 dBm:
+
+1. Common raised from 0.56 to 0.65 vdd and the top-plate switches doubled. ss_cold went to
+   -0.8, +0.3 and +1.4 mV, but ff_hot moved to +4.5, +5.8 and +6.6 mV, because the top switches'
+   injection divides differently on the det side, which sees the thr pin's 1 kohm. Rejected.
+2. Kept. Neutralization capacitors from 12 to 24 fF, so that the gates stay high enough through
+   the decision, and the top-plate switches doubled (nfet 8 um, pfet 16 um). Nominal offsets
+   -0.8, +1.4 and +1.8 mV at ss_cold and within 2 mV at every corner. Decision time improved at
+   every corner (1.00 ns at ss_cold). The offset after a "det high" decision is -1.2 mV against
+   -0.7 mV after "det low". With 20 samples the 3 sigma bands were -7.7 to +5.1, -4.9 to +7.7
+   and -5.8 to +7.7 mV at ss_cold, and -7.5 to +5.6, -6.7 to +6.2 and -5.9 to +6.4 mV at tt.
+   The system bench at tt gave no window error.
+
+Three limits of the cmp bench were found on the way and are left as they are. The level
+searches sample for 14 ns after their clearing strobe, where the sequencer gives at least
+40 ns, so the bench is stricter than the part's use. The offset search reads q 2.4 ns after
+strobe, where the sequencer latches it 10 ns after. The bench only tests after a "det low"
+decision, so a hysteresis shows up as a one-sided offset.
 
 Behavioural model against the transistors
 -----------------------------------------

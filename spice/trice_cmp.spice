@@ -18,10 +18,10 @@ xrcommon_bottom common vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 0.91 V at
 * charge doesn't depend on the thr pin's source impedance. Every switch is low-threshold, because
 * common sits near the middle of a 1.62 V rail at ss_cold, where a standard transmission gate
 * barely conducts.
-xstop_det_n common sample top_det vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, conducts at common at ss_cold
-xstop_det_p common sample_n top_det vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ twice the n side, so the injected charge partly cancels
-xstop_ref_n common sample top_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xstop_det_n
-xstop_ref_p common sample_n top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ matches xstop_det_p
+xstop_det_n common sample top_det vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 8 um resets the 2 pF from the last decision within 14 ns at ss_cold
+xstop_det_p common sample_n top_det vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ twice the n side, so the injected charge partly cancels
+xstop_ref_n common sample top_ref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ matches xstop_det_n
+xstop_ref_p common sample_n top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ matches xstop_det_p
 xsthr_n thr bottom_sample bottom_det vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast enough that the top switch sets the sampling time
 xsthr_p thr bottom_sample_n bottom_det vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=13.16 ps=13.16 $ twice the n side
 xsvss_n vss bottom_sample bottom_ref vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xsthr_n, so both bottom plates carry equal junctions
@@ -41,8 +41,10 @@ xsref_p det_ref hold_n bottom_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 
 * the channel charge from the rising clock and keeps the pair's common mode where it was
 * sampled. xcross cancels the drain-to-gate feedback, which otherwise takes back most of the
 * input difference while the side nodes fall and leaves the cross pair's mismatch in control.
-xcneutral_det top_det clock sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF, about the channel charge of xin_det over the clock swing
-xcneutral_ref top_ref clock sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ matches xcneutral_det
+* With 12 fF of neutralization the gates fell about 0.28 V during the decision. At ss_cold that
+* left the pair near threshold, and the slow latch leaned about 4 mV toward its previous decision.
+xcneutral_det top_det clock sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ 24 fF, keeps the pair conducting through the decision at ss_cold
+xcneutral_ref top_ref clock sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ matches xcneutral_det
 xcross_det top_det side_b sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF, smallest that brings the 3 sigma offset within 10 mV
 xcross_ref top_ref side_a sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ matches xcross_det
 

@@ -1,0 +1,2 @@
+.subckt trice_sw d g vdd vss
+.ends trice_sw

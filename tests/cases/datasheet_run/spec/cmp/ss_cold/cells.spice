@@ -1,0 +1,3 @@
+* The cells of bench cmp
+.subckt trice_cmp det det_ref thr stack strobe q vdd vss
+.ends trice_cmp
