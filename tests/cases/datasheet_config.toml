@@ -14,7 +14,7 @@ command = "python3 benches/model_bench.py"
 
 [[bench]]
 name = "seq_bench"
-command = "bash benches/seq_bench.sh"
+command = "bash benches/icarus_bench.sh seq_bench failures"
 no_corners = "an RTL simulation has no process corner"
 
 [[spec]]
