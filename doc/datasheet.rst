@@ -1,0 +1,405 @@
+TRICE datasheet
+===============
+
+TRICE is the 2.45 GHz transmit power amplifier of a wearable telemetry chip on SKY130. It puts
+at least 3 dBm into a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver,
+detector, comparators and sequencer on a 1.8 V rail (vdd). A DC test mode bursts the amplifier,
+reads an on-chip envelope detector against a matched replica, and returns two window bits, so a
+production tester with no RF instrument can reject a dead or detuned PA.
+
+A tapered CMOS driver switches a cascode of an nfet_01v8 (164 um) under an nfet_g5v0d10v5
+(400 um), whose gate sits on vdd and is bypassed by MIM capacitors. The output network is the
+parallel-circuit form of Class-E, with a finite DC-feed coil (3.95 nH), a series resonator of
+loaded Q 1.2 and an L-match to 50 ohm whose shunt arm traps the second harmonic. At the same load
+resistance this form takes a shunt capacitance of 0.685/(ωR), against 0.1836/(ωR) for the classic
+shunt-C form. The thick-oxide cascode can therefore be made wide enough for a usable on-resistance
+and still sit inside the 536 fF shunt capacitance, with 271 fF of MIM making up the rest. The
+coils are lumped with a Q of 10 and lie outside the drawn core.
+
+The detector is a source follower on an 80 fF tap of the antenna, read against an identical
+follower whose tap is grounded, so that threshold drift cancels. Two instances of one StrongARM
+comparator check det - det_ref against the threshold pins thr_lo and thr_hi.
+
+Pins
+----
+
+TRICE is placed as the analog core trice_core and the sequencer trice_seq. These are the pins of
+the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - rf_in
+     - input
+     - vdd
+     - RF clock at 2.45 GHz, 0 to vdd, gated by pa_on in the driver
+   * - rf_out
+     - output
+     - vpa
+     - Antenna, 50 ohm to vss
+   * - vpa
+     - supply
+     - vpa
+     - PA supply, feeds the switch drain through the feed coil
+   * - vdd
+     - supply
+     - vdd
+     - 1.8 V rail of the driver, the cascode gate, the detector, the comparators and the sequencer
+   * - vss
+     - ground
+     -
+     - Common ground
+   * - thr_lo
+     - input
+     - analog
+     - Low threshold, a DC voltage referred to vss
+   * - thr_hi
+     - input
+     - analog
+     - High threshold, a DC voltage referred to vss
+   * - clk
+     - input
+     - vdd
+     - 100 MHz test clock
+   * - rst_n
+     - input
+     - vdd
+     - Asynchronous reset, active low
+   * - start
+     - input
+     - vdd
+     - Asynchronous, a test begins on its rising edge
+   * - pa_en
+     - input
+     - vdd
+     - Static enable from the tester, passed straight to pa_on
+   * - win_lo
+     - output
+     - vdd
+     - Window bit, set when det - det_ref was above thr_lo at the strobe
+   * - win_hi
+     - output
+     - vdd
+     - Window bit, set when det - det_ref was above thr_hi at the strobe
+   * - done
+     - output
+     - vdd
+     - Rises when a test ends and stays high until the next start
+
+The core and the sequencer are joined by pa_on, stack, strobe, cmp_lo and cmp_hi. The detector
+outputs det and det_ref are labelled on metal in trice_det for probing.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - PA supply vpa
+     - 0.9 to 1.2 V
+   * - Rail vdd
+     - 1.8 V within 10 % (1.62 to 1.98 V)
+   * - Temperature
+     - -40 to 85 C
+   * - Load
+     - 50 ohm antenna
+   * - RF clock at rf_in
+     - 2.45 GHz, 0 to vdd, from a 50 ohm source with 40 ps edges, parked low when stopped
+   * - Test clock at clk
+     - 100 MHz
+   * - Threshold pins
+     - DC, fed through 1 kohm in every bench
+   * - Supply connection
+     - Each supply through a 1 nH, 0.1 ohm package bond wire, as simulated
+
+The rows are judged at four corners. Each row sets vpa itself, and the corner's vpa applies only
+where a row gives none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+     - vpa
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - 1.0 V
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - 0.9 V
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+     - 0.9 V
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+     - 1.2 V
+
+At ff_hot the thin-oxide gates see 1.98 V, above the 1.95 V to which the kit's models are stated.
+The figures at ff_hot are therefore an extrapolation of the models.
+
+The RF clock must park low. With the clock parked high the switch stays on for as long as pa_on
+is high and carries the feed coil's whole DC current, and when pa_on falls that current dumps into
+the drain. The rows ``park_drain`` and ``park_mid`` hold the drain and midpoint peaks of that case
+to the devices' ratings.
+
+Total DC power reaches 23.5 mW at ff, -40 C, vdd 1.98 V and vpa 1.2 V (a crossing run outside
+CI). The specification's 22 mW applies at typical and 1.0 V only, where it holds.
+
+Performance
+-----------
+
+At typical the PA gives 3.88 dBm and 19.6 % overall efficiency at vpa 0.9 V, and 5.54 dBm and
+20.3 % at 1.2 V. It meets the specification's 3 dBm and 18 % at tt and ff_hot. It misses both at
+ss_hot and ss_cold on the extracted netlists (0.658 dBm at ss_hot and 0.9 V, 11.855 % at ss_hot and
+1.2 V), where the cascode, narrowed to fit the extracted drain charge, limits the current. Every
+other row of the specification is met. The switch peaks at 1.2804 V, HD2 stays at -31.29 dBc or
+below, the DC power at 1.0 V is 14.153 mW, and the detector reads the output power within 1.16 dB
+and settles in 11.4 ns. The stretch efficiency of 30 % is missed at 19.6 %. The switch's
+1.28 V peak is set by the idle state, where the midpoint rises to about vdd less the cascode's
+threshold while the gate is low.
+
+The behavioural model (``model/trice_model.py``) gives the output power within 0.002 to
+0.211 dB of the pa bench at the four corners and vpa 0.9 and 1.2 V, with its parameters from
+block runs of the extracted switch, the driver and the detector at the same corner. Its headline
+parameters and loss terms at vpa 0.9 V, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On-resistance
+     - Gate fall time
+     - Conduction
+     - Turn-off
+     - Turn-on
+     - Network
+     - Driver
+   * - tt
+     - 14.8 ohm
+     - 53 ps
+     - 1.65 mW
+     - 0.69 mW
+     - 1.60 mW
+     - 1.68 mW
+     - 3.85 mW
+   * - ss_cold
+     - 15.1 ohm
+     - 66 ps
+     - 1.94 mW
+     - 0.74 mW
+     - 1.43 mW
+     - 1.35 mW
+     - 2.69 mW
+   * - ss_hot
+     - 22.4 ohm
+     - 67 ps
+     - 1.60 mW
+     - 0.79 mW
+     - 1.43 mW
+     - 0.85 mW
+     - 2.86 mW
+   * - ff_hot
+     - 14.6 ohm
+     - 50 ps
+     - 1.61 mW
+     - 0.66 mW
+     - 1.66 mW
+     - 1.81 mW
+     - 5.01 mW
+
+The sequencer meets its testbench and reset test, and the stock OpenROAD flow (sky130hd, 10 ns
+clock, 5 % derate) routes it with no violation. The worst slacks are 0.33 ns of setup and
+0.58 ns of hold at the slow corner, and 2.14 ns and 0.21 ns at the fast corner.
+
+The table below holds the worst value of each row over its corners and supplies, from
+|values_run|. The margin is the distance to the limit, positive inside it, in dB for rows in dBm
+and dBc. A place that ends in "3sigma of 20 samples" gives the mean plus or minus three sigma of 20
+mismatch samples. The source column says what was simulated:
+
+- extracted: the drawn cells trice_drvout, trice_sw and trice_det from their extracted netlists
+  (Magic, capacitance only, the switch's fingers merged), every other cell from its schematic with
+  junction areas and estimated wire loads
+- schematic: every cell from its schematic
+- model: the behavioural model with its parameters from block runs at the same corner
+- logic: the sequencer's RTL bench or its OpenROAD flow
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+.. figure:: datasheet_pout_vpa.png
+
+   Output power and overall efficiency against vpa at every corner. Behavioural model,
+   |records_run|. The shaded band is the specified vpa range.
+
+.. figure:: datasheet_pout_temp_vdd.png
+
+   Output power and overall efficiency at typical process against temperature (vdd 1.8 V) and
+   against vdd (27 C), at vpa 0.9 and 1.2 V. Behavioural model, |records_run|.
+
+.. figure:: datasheet_waveforms.png
+
+   Drain (d), switch midpoint (mid) and gate (g) over two RF periods, taken from 30 to 50 ns after
+   the enable rises, and the antenna voltage, at typical and vpa 0.9 V. The pa bench on the
+   extracted cells, |waveform_run|.
+
+.. figure:: datasheet_detector.png
+
+   det - det_ref against output power at typical, the curve that sets the test thresholds. The
+   pa bench on the extracted cells, |curve_run|.
+
+Layout
+------
+
+The pictures of the three drawn cells were drawn by ``make layout`` and committed in f2a7c6a.
+
+.. figure:: trice_drvout.png
+
+   trice_drvout, the driver's last inverter, with its pfet and nfet rows side by side.
+
+.. figure:: trice_sw.png
+
+   trice_sw, the nfet_01v8 and nfet_g5v0d10v5 rows with the mid strap between them, and the
+   cascode gate's bypass MIMs.
+
+.. figure:: trice_det.png
+
+   trice_det, the detector and replica followers with their hold capacitors and the bias
+   follower.
+
+Test mode
+---------
+
+A test begins on a rising edge of start. start is synchronised by two flip-flops, so pa_on rises
+on the third rising clk edge after start, 20 to 30 ns later. Every later event is counted in clk
+cycles from that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Cycle
+     - Time after pa_on rises
+   * - pa_on rises, the RF burst starts
+     - 0
+     - 0 ns
+   * - stack rises, the comparators' flying capacitors move onto det and det_ref
+     - 4
+     - 40 ns
+   * - strobe rises, both comparators decide
+     - 5
+     - 50 ns
+   * - win_lo and win_hi are latched, stack and strobe fall
+     - 6
+     - 60 ns
+   * - pa_on falls and done rises
+     - 12
+     - 120 ns
+
+A start edge during a burst is ignored, so a held or bouncing start cannot clear a result. The
+next start clears done and both bits. pa_en holds pa_on high by itself, in which case done still
+rises at 120 ns. rst_n clears the sequencer at once.
+
+Test program
+------------
+
+The tester runs the PA from vpa 0.9 V at every corner, so a part that only just meets the output
+power at 0.9 V is judged where it matters. The thresholds are the typical curve's levels at
+-1 dBm and 6.4 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Level
+     - Output power on the typical curve
+   * - thr_lo
+     - 0.0623 V
+     - -1 dBm
+   * - thr_hi
+     - 0.2148 V
+     - 6.4 dBm
+
+The tester applies vdd, vpa, the RF clock, clk and both thresholds, releases rst_n, raises start,
+waits for done and reads the two bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - win_lo
+     - win_hi
+     - Output power
+     - Verdict
+   * - 0
+     - 0
+     - Below -1 dBm
+     - Reject, dead (no RF) or detuned
+   * - 1
+     - 0
+     - Between -1 and 6.4 dBm
+     - Good
+   * - 1
+     - 1
+     - Above 6.4 dBm
+     - Reject, too high
+   * - 0
+     - 1
+     - None, because thr_hi lies above thr_lo
+     - Reject, the test mode itself is faulty
+
+The low threshold sits between the weakest working part (0.66 dBm at ss_hot) and a part whose
+network is detuned by a defect (-2.0 dBm at typical). The window does not tell a dead part from a
+detuned one, and both are rejected. Note that a part can read good and still miss the 3 dBm row,
+as every part at ss_hot does. The high threshold sits above the strongest part at 0.9 V (4.21 dBm
+at ff_hot) plus the detector's 2 dB of untrimmed error.
+
+The system bench checks a dead part (RF clock parked low, 00), a good part (10) and a part above
+the window (thr_hi dropped below its level, 11). The detuned-part bench checks 00 for a network
+with 2.9 pF across the drain.
+
+Unmet and not run
+-----------------
+
+- ``pout_0v9`` misses at ss_hot (0.66 dBm) and ss_cold (2.80 dBm) at vpa 0.9 V on the extracted
+  netlists, against 3 dBm. The cascode, with its gate on the 1.62 V rail, carries only 0.37 of the
+  Class-E peak current at ss_hot, and the extracted switch's drain charge held it to 400 um. Six
+  attempts are recorded in the design notes.
+- ``efficiency`` misses at ss_hot (12.76 % at 0.9 V, 11.86 % at 1.2 V) and at ss_cold (16.26 % at
+  1.2 V), against 18 %, for the same reason.
+- ``efficiency_typical`` reaches 19.6 % against the stretch goal of 30 %. A stretch row gates
+  nothing.
+- The behavioural model's records (``make records``, outside CI) miss 3 dBm at vpa 0.9 V at
+  typical process with vdd 1.62 V (2.26 dBm) and at 85 C (2.95 dBm), inside the specified ranges
+  but at no corner of the sign-off run. Both follow the cascode's current, which its gate on vdd
+  and the temperature set.
+- At vdd 1.98 V and vpa 1.2 V (ff at -40 C, ff with high passives, ss at -40 C with vdd 1.98 V)
+  the PA gives up to 8.3 dBm and det - det_ref up to 282 mV. This lies above the top of the typical
+  curve (6.6 dBm, 221 mV), so the detector error has no value there. These crossings were run once
+  outside CI, on commit f2a7c6a, before the comparator's neutralization and top-plate switches
+  were enlarged, so their comparator figures are those of the earlier circuit.
+- ``pout_0v9`` and ``efficiency`` also miss at two crossings run outside CI, ss with low passives
+  (0.65 dBm) and ff at 85 C with vdd 1.62 V (2.17 dBm), with efficiency down to 11.6 %.
+- There is no stability or start-up row, because TRICE has no feedback amplifier and no self-biased
+  block. The detector bias comes from kit resistors.

@@ -25,23 +25,30 @@ still sit inside the shunt capacitance, with MIM making up the rest.
 
 ## Results
 
+The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst), with the pins, the operating
+conditions, every row with its margin, the main curves, the test-mode timing and the test
+program.
+
 The table is `spec/table.md` of `signoff run signoff/trice.toml` in the CI run of `.ci/run` on
-a clean clone of commit daf9a0a (22 minutes on 8 cores, 155 core-minutes for all of CI). The
+a clean clone of commit a982354 (30 minutes on 8 cores, 198 core-minutes for all of CI). The
 drawn cells trice_drvout, trice_sw and trice_det are simulated from their extracted netlists
 (Magic, capacitance only, the switch's fingers merged), the rest from schematics with junction
 areas and estimated wire loads. The status column says "on the schematic" even so, while the
-run's `netlists/` folder holds the extracted netlists of the three drawn cells. Both supplies reach the core through a 1 nH, 0.1 ohm package bond wire.
-Rows at every corner give the worst corner. Missed rows stand in `signoff/pending` with their
-reasons. The verdict was `SIGNOFF OPEN`, and the three analog configurations each ended
-`SIGNOFF PASS`. The rows from the comparator trip point on are the project's own.
+run's `netlists/` folder holds the extracted netlists of the three drawn cells. Both supplies
+reach the core through a 1 nH, 0.1 ohm package bond wire. Rows at every corner give the worst
+corner. The verdict was `SIGNOFF OPEN`, with pout_0v9 and efficiency open and standing in
+`signoff/pending`, and all three planted faults of this configuration caught. The three analog
+configurations each ended `SIGNOFF PASS`. The rows from the comparator trip point on are the
+project's own.
 
 At typical the PA gives 3.88 dBm and 19.6 % at vpa 0.9 V, 5.54 dBm and 20.3 % at 1.2 V. It meets
 3 dBm and 18 % at tt and ff_hot, and misses them at ss_hot and ss_cold, where the cascode,
-narrowed to fit the extracted drain charge, limits the current.
+narrowed to fit the extracted drain charge, limits the current. The behavioural model follows
+the transistors within 0.21 dB at every corner and both supplies.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power into 50 ohm at a 0.9 V PA supply | at least 3 | 0.658 | dBm | ss_hot vpa=0.9 | 0.658 | 4.214 | missed on the schematic |
+| Output power into 50 ohm at a 0.9 V PA supply | at least 3 | 0.658 | dBm | ss_hot vpa=0.9 | 0.658 | 4.215 | missed on the schematic |
 | Overall efficiency, RF out over all DC power including the driver | at least 18 | 11.855 | % | ss_hot vpa=1.2 | 11.855 | 21.423 | missed on the schematic |
 | Peak drain-source voltage of the nfet_01v8 switch | at most 1.9 | 1.2804 | V | tt vpa=1.2 | 1.219 | 1.2804 | met on the schematic |
 | Second harmonic at the antenna | at most -25 | -31.29 | dBc | ff_hot vpa=1.2 | -37.46 | -31.29 | met on the schematic |
@@ -51,29 +58,32 @@ narrowed to fit the extracted drain charge, limits the current.
 | Time from enable until the inferred power stays within 2 dB of the output power | at most 50 | 11.429 | ns | ss_hot vpa=0.9 sample 19 | 5.306 | 11.429 | met on the schematic |
 | Wrong window bits over the test sequences of the whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong window bits over the test sequences of the whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output power of the model against the transistors, magnitude of the difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Violations after routing | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Comparator trip point against its threshold pin, mean and 3 sigma of mismatch | at least -10, at most 10 | 10.36 | mV | ss_cold, 3sigma of 20 samples | -9.3466 | 10.36 | missed on the schematic |
-| Comparator trip point with det - det_ref near the low threshold (-1 dBm), mean and 3 sigma of mismatch | at least -10, at most 10 | 15.225 | mV | ss_cold, 3sigma of 20 samples | -6.0599 | 15.225 | missed on the schematic |
-| Comparator trip point with det - det_ref near the high threshold (6.4 dBm), mean and 3 sigma of mismatch | at least -10, at most 10 | 13.033 | mV | ss_cold, 3sigma of 20 samples | -6.1916 | 13.033 | missed on the schematic |
-| Comparator decision from strobe at 10 mV overdrive | at most 2 | 1.3375 | ns | ss_hot | 0.64396 | 1.3375 | met on the schematic |
-| Comparator decision with det - det_ref above 0.6 V, the input common-mode headroom | at most 2 | 0.92009 | ns | ss_hot | 0.55884 | 0.92009 | met on the schematic |
-| Detector settling to 95 % of its held difference after the RF burst starts | at most 30 | 14.321 | ns | ss_hot | 9.8215 | 14.321 | met on the schematic |
+| Output power of the model against the transistors, magnitude of the difference | at most 0.5 | 0.211 | dB | tt vpa=1.2 | 0.002 | 0.211 | met on the schematic |
+| Failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Violations after routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner, 5 % derate | at least 0 | 0.3314 | ns | tt | 0.3314 | 0.3314 | met |
+| Hold slack at the slow corner, 5 % derate | at least 0 | 0.5805 | ns | tt | 0.5805 | 0.5805 | met |
+| Setup slack at the fast corner, 5 % derate | at least 0 | 2.1401 | ns | tt | 2.1401 | 2.1401 | met |
+| Hold slack at the fast corner, 5 % derate | at least 0 | 0.2063 | ns | tt | 0.2063 | 0.2063 | met |
+| Comparator trip point against its threshold pin, mean and 3 sigma of mismatch | at least -10, at most 10 | -7.8696 | mV | ss_hot, 3sigma of 20 samples | -7.8696 | 7.163 | met on the schematic |
+| Comparator trip point with det - det_ref near the low threshold (-1 dBm), mean and 3 sigma of mismatch | at least -10, at most 10 | 7.9263 | mV | ff_hot, 3sigma of 20 samples | -6.7205 | 7.9263 | met on the schematic |
+| Comparator trip point with det - det_ref near the high threshold (6.4 dBm), mean and 3 sigma of mismatch | at least -10, at most 10 | 8.2941 | mV | ff_hot, 3sigma of 20 samples | -6.0952 | 8.2941 | met on the schematic |
+| Comparator decision from strobe at 10 mV overdrive | at most 2 | 1.0526 | ns | ss_hot | 0.56214 | 1.0526 | met on the schematic |
+| Comparator decision with det - det_ref above 0.6 V, the input common-mode headroom | at most 2 | 0.914 | ns | ss_hot | 0.51239 | 0.914 | met on the schematic |
+| Detector settling to 95 % of its held difference after the RF burst starts | at most 30 | 14.318 | ns | ss_hot | 9.8199 | 14.318 | met on the schematic |
 | Wrong window bits when the output network is detuned and the part must read below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Drain peak of the nfet_g5v0d10v5 when pa_on falls with the RF clock parked high, against its drain rating | at most 10.5 | 3.3453 | V | ff_hot vpa=1.2 | 2.1086 | 3.3453 | met on the schematic |
-| Midpoint peak of the nfet_01v8 when pa_on falls with the RF clock parked high | at most 1.9 | 1.2822 | V | tt vpa=1.2 | 1.2197 | 1.2822 | met on the schematic |
+| Midpoint peak of the nfet_01v8 when pa_on falls with the RF clock parked high | at most 1.9 | 1.2821 | V | tt vpa=1.2 | 1.2197 | 1.2821 | met on the schematic |
+| Output power that the model predicts at typical and a 0.9 V PA supply | at least 3 | 3.8 | dBm | tt vpa=0.9 | 3.8 | 3.8 | met on the schematic |
 
 ## Running it
 
 The project needs the machine's ngspice (with d_cosim and Icarus's ivlng), Icarus Verilog,
 Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, the sky130A kit under
-`$PDK_ROOT`, Python 3, and the sign-off command `signoff`. `signoff` is the project's sign-off:
+`$PDK_ROOT`, Yosys (with read_slang) and OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, Python 3 with the packages of `requirements.txt`, and the sign-off command
+`signoff`. `signoff` is the project's sign-off:
 only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
@@ -85,6 +95,8 @@ failed is listed in `signoff/pending`.
 | `make extract` | Extracts trice_sw and merges its finger devices, for the sizing script and the models configuration |
 | `make curve` | Renews the typical detector curve `data/detector_curve_tt.csv` from the pa bench on the extracted cells |
 | `make crossings` | Runs the crossings outside CI and writes `doc/crossings.rst` |
+| `make records` | Sweeps the behavioural model outside CI (vpa 0.45 to 1.8 V at every corner, temperature and vdd at typical), with block runs at each point, into `data/model_records/`, and runs the pa bench at typical for the waveform plot |
+| `make datasheet VALUES_RUN=... RECORDS_RUN=... WAVEFORM_RUN=...` | Draws the datasheet's plots and row table into `doc/` from a whole run's `spec/values.csv`, the model's records and the waveform run, each label naming its run |
 | `python3 model/size_network.py` | Sizes the output network and checks the extracted switch against the shunt capacitance |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages, builds everything,
@@ -92,7 +104,7 @@ calls `make check` and prints `signoff/pending`.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/trice.toml` | models | Every locked row, on the extracted netlists of the three drawn cells and the schematics of the rest, and the trap fault |
+| `signoff/trice.toml` | models | Every locked row, on the extracted netlists of the three drawn cells and the schematics of the rest, the behavioural model against the pa bench, the sequencer's testbench, reset test and OpenROAD flow, and three faults (trap tuned to f0, driver taper swapped, strobe one cycle early) |
 | `signoff/trice_drvout.toml` | analog | DRC, LVS and extraction of trice_drvout, and its fall time into the switch gate |
 | `signoff/trice_sw.toml` | analog | DRC, LVS and extraction of trice_sw, its drain charge against the shunt capacitance, and the layout fault |
 | `signoff/trice_det.toml` | analog | DRC, LVS and extraction of trice_det, and its difference for a fixed tone |
@@ -105,10 +117,12 @@ calls `make check` and prints `signoff/pending`.
 | `layout/` | The klayout.db script that draws the three cells of the core |
 | `rtl/` | The sequencer `trice_seq.sv` and its d_cosim shell |
 | `benches/` | The ngspice decks and their post scripts |
-| `model/` | The network sizing script and the detector curve reader |
-| `tools/` | The curve generator, the finger merge of the extracted switch and the crossings record |
+| `model/` | The behavioural model `trice_model.py`, the network sizing script and the detector curve reader |
+| `tools/` | The curve generator, the finger merge of the extracted switch, the crossings record, the model records collector and the datasheet plots |
+| `flow/` | The sequencer's OpenROAD flow script, its configuration, SDC and slack read-out |
+| `records/` | The configuration of the model's records, outside CI |
 | `crossings/` | The configuration of the crossings, outside CI |
-| `data/` | The typical detector curve, generated by `tools/make_curve.py` |
+| `data/` | The typical detector curve (`tools/make_curve.py`) and the model's records (`tools/model_records.py`), both generated |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
-| `doc/` | The design review table, the design notes, the crossings record and the layout pictures |
+| `doc/` | The datasheet with its plots, the design review table, the design notes, the crossings record and the layout pictures |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
