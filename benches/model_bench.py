@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
@@ -300,7 +299,8 @@ wrdata charge.txt vd_v vm_v id {names}
 
 
 # DRIVER INTO THE SWITCH GATE
-# The drain sits at vpa; the cascode keeps the gate from seeing its swing.
+# The drain sits at vpa. At tt and 1.2 V the in-circuit gate of the pa bench, put in this
+# waveform's place, moved the model's output power by 0.1 dB.
 
 def driver_run(runs, vdd, vpa, gate_route):
     body = f"""
@@ -385,7 +385,7 @@ wrdata detector_input.txt vin iin
         raise BlockError("detector run printed too few levels")
     difference = [levels[index] for index in range(1, len(amplitudes))]
 
-    # input capacitance from the fundamental of the detector's current over the last 2 ns
+    # input capacitance from the fundamental of the detector's current over the last four periods
     columns = read_columns(runs.folder / "detector_input.txt")
     time = columns["time"]
     periods = 4

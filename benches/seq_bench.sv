@@ -115,6 +115,15 @@ module seq_bench;
       fail($sformatf("%s is %b at %+0.1f ns, expected %b", name, actual, $realtime - origin, expected));
   endtask
 
+  task automatic check_at_rest();
+    check_value("pa_on", pa_on, 1'b0);
+    check_value("stack", stack, 1'b0);
+    check_value("strobe", strobe, 1'b0);
+    check_value("win_lo", win_lo, 1'b0);
+    check_value("win_hi", win_hi, 1'b0);
+    check_value("done", done, 1'b0);
+  endtask
+
   // EDGE LOG
   logic [0:Outputs-1] watched;
   assign watched = {pa_on, stack, strobe, win_lo, win_hi, done};
@@ -256,12 +265,7 @@ module seq_bench;
     #(2 * ClockPeriod);
 
     sequence_name = "rest after reset";
-    check_value("pa_on", pa_on, 1'b0);
-    check_value("stack", stack, 1'b0);
-    check_value("strobe", strobe, 1'b0);
-    check_value("win_lo", win_lo, 1'b0);
-    check_value("win_hi", win_hi, 1'b0);
-    check_value("done", done, 1'b0);
+    check_at_rest();
     last_lo = 1'b0;
     last_hi = 1'b0;
     last_done = 1'b0;
@@ -322,12 +326,7 @@ module seq_bench;
     expect_edge(1, $realtime, 1'b0);
     expect_edge(2, $realtime, 1'b0);
     #(1.5 * ClockPeriod);
-    check_value("pa_on", pa_on, 1'b0);
-    check_value("stack", stack, 1'b0);
-    check_value("strobe", strobe, 1'b0);
-    check_value("win_lo", win_lo, 1'b0);
-    check_value("win_hi", win_hi, 1'b0);
-    check_value("done", done, 1'b0);
+    check_at_rest();
     #(0.8 * ClockPeriod) rst_n = 1'b1;
     wait_until(origin + BurstLength + 5 * ClockPeriod);
     check_value("done", done, 1'b0);

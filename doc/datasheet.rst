@@ -176,8 +176,9 @@ ss_hot and ss_cold on the extracted netlists (0.658 dBm at ss_hot and 0.9 V, 11.
 other row of the specification is met. The switch peaks at 1.2804 V, HD2 stays at -31.29 dBc or
 below, the DC power at 1.0 V is 14.153 mW, and the detector reads the output power within 1.16 dB
 and settles in 11.4 ns. The stretch efficiency of 30 % is missed at 19.6 %. The switch's
-1.28 V peak is set by the idle state, where the midpoint rises to about vdd less the cascode's
-threshold while the gate is low.
+1.28 V peak falls in the first RF period after pa_on rises, because the idle midpoint sits at
+vpa with the gate low. In the settled burst the midpoint peaks near 0.85 V (the pa bench at tt
+and 1.2 V of the same run).
 
 The behavioural model (``model/trice_model.py``) gives the output power within 0.002 to
 0.211 dB of the pa bench at the four corners and vpa 0.9 and 1.2 V, with its parameters from

@@ -373,8 +373,10 @@ Attempts, nominal offsets near zero, near -1 dBm and near 6.4 dBm:
    -0.8, +1.4 and +1.8 mV at ss_cold and within 2 mV at every corner. Decision time improved at
    every corner (1.00 ns at ss_cold). The offset after a "det high" decision is -1.2 mV against
    -0.7 mV after "det low". With 20 samples the 3 sigma bands were -7.7 to +5.1, -4.9 to +7.7
-   and -5.8 to +7.7 mV at ss_cold, and -7.5 to +5.6, -6.7 to +6.2 and -5.9 to +6.4 mV at tt.
-   The system bench at tt gave no window error.
+   and -5.8 to +7.7 mV at ss_cold, and -7.5 to +5.6, -6.7 to +6.2 and -5.9 to +6.4 mV at tt
+   (``signoff sim`` of the cmp bench). The system bench at tt gave no window error. In the CI
+   run of commit a982354 the widest bands over the four corners reached -7.9 mV (ss_hot), +7.9
+   and +8.3 mV (ff_hot).
 
 Three limits of the cmp bench were found on the way and are left as they are. The level
 searches sample for 14 ns after their clearing strobe, where the sequencer gives at least
@@ -406,6 +408,21 @@ causes:
   100 MHz with the drain at 2 V.
 
 With both, the bench gave errors of 0.002 to 0.211 dB over the four corners at vpa 0.9 and
-1.2 V, the largest at tt and 1.2 V, where the model now reads 0.21 dB low. The one-dimensional
+1.2 V in the CI run of commit a982354, the largest at tt and 1.2 V, where the model now reads 0.21 dB low. The one-dimensional
 midpoint charge leaves about 36 fF of gate-to-midpoint and 47 fF of drain-to-midpoint coupling
 out, which a scratch check of the midpoint equation on the transistor trajectory showed.
+
+A one-way cascode table in the model's tests
+--------------------------------------------
+
+A made-up pair for the model's energy test first had a cascode that conducts one way only,
+written as a table. Below the table's drain range the bilinear extension was no longer
+monotonic, and the solver stalled. The test now uses an analytic pair through the model's switch
+interface. The pair tables from the block runs are monotonic enough and solve without trouble.
+
+pa_en in the sequencer's constraints
+------------------------------------
+
+pa_en is a static tester level that passes to pa_on through one gate. A first SDC gave that
+path a 5 ns ``set_max_delay``, and OpenSTA subtracted pa_on's output delay from it, so the path
+showed -2.97 ns of slack while it takes 0.97 ns. The SDC now declares pa_en a false path.
