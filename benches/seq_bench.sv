@@ -336,6 +336,25 @@ module seq_bench;
 
     normal_test("normal test after reset", 3.9, 1'b1, 1'b0);
 
+    // start held high through a reset pulse, then lowered and raised again
+    begin_sequence("start held high through reset", 3.9);
+    raise_start();
+    expect_burst(1'b1, 1'b0, 1'b1);
+    check_bits(1'b1, 1'b0);
+    wait_until(origin + BurstLength + 3 * ClockPeriod + 4.0);
+    rst_n = 1'b0;
+    if (last_lo) expect_edge(3, $realtime, 1'b0);
+    if (last_hi) expect_edge(4, $realtime, 1'b0);
+    if (last_done) expect_edge(5, $realtime, 1'b0);
+    last_lo = 1'b0;
+    last_hi = 1'b0;
+    last_done = 1'b0;
+    #(2.3 * ClockPeriod) rst_n = 1'b1;
+    #(2 * BurstLength);
+    check_at_rest();
+    start = 1'b0;
+    normal_test("start raised again after reset", 3.9, 1'b1, 1'b0);
+
     check_edges();
     $display("failures = %0d", failures);
     $finish;

@@ -1,13 +1,12 @@
-// Reset test of the sequencer with unknown and toggling inputs.
+// Reset test of the sequencer with unknown inputs under reset and random known inputs after it.
 `timescale 1ns / 1ps
 
 module seq_reset;
 
-  localparam real ClockPeriod        = 10.0;
-  localparam int  ResetCycles        = 5;
-  localparam int  CyclesAfterRelease = 8;
-  localparam int  FreeCycles         = 30;
-  localparam int  ReportedSamples    = 20;
+  localparam real ClockPeriod     = 10.0;
+  localparam int  ResetCycles     = 5;
+  localparam int  FreeCycles      = 30;
+  localparam int  ReportedSamples = 20;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -51,23 +50,28 @@ module seq_reset;
 
   always #(ClockPeriod / 2) clk = ~clk;
 
-  // UNKNOWN AND TOGGLING INPUTS
-  // Every 3 ns, off the clock's grid, start, cmp_lo and cmp_hi each take 0, 1 or x.
+  // INPUTS
+  // Every 3 ns, off the clock's grid, start, cmp_lo and cmp_hi each take 0, 1 or x while rst_n is
+  // not high, and a random 0 or 1 after release. In silicon the synchroniser and the comparators
+  // resolve to one level or the other, so an x after release would only test the simulator.
   integer seed = 7;
 
-  function automatic logic pick;
-    case ($unsigned($random(seed)) % 3)
+  function automatic logic pick(input bit known);
+    case ($unsigned($random(seed)) % (known ? 2 : 3))
       0: return 1'b0;
       1: return 1'b1;
       default: return 1'bx;
     endcase
   endfunction
 
-  always #3 begin
-    start  = pick();
-    cmp_lo = pick();
-    cmp_hi = pick();
-  end
+  task automatic drive_inputs;
+    start  = pick(rst_n === 1'b1);
+    cmp_lo = pick(rst_n === 1'b1);
+    cmp_hi = pick(rst_n === 1'b1);
+  endtask
+
+  always #3 drive_inputs();
+  always @(posedge rst_n) drive_inputs();
 
   // COUNT
   int unknowns = 0;
@@ -99,28 +103,41 @@ module seq_reset;
     count_copy("held_high", outputs_high);
   end
 
-  // Outputs are sampled once a nanosecond from 1 ns after reset is asserted until eight cycles
-  // after release. The analog side expects every output at rest while reset is held, and still
-  // known after release while start and the comparators float. An unknown start then enters the
-  // synchroniser, but Icarus takes an unknown edge as false, so the burst stays idle. A clean
-  // start edge begins a real burst, which latches the unknown comparators nine edges after
-  // release at the earliest, so the count stops before that.
-  task automatic reset_and_count;
+  // BURSTS AFTER RELEASE
+  // A zero only stands if each release was followed by at least one whole burst, with its bits
+  // latched from the known comparators.
+  int bursts = 0;
+  bit uncovered = 1'b0;
+
+  always @(posedge outputs_low[0]) bursts++;
+
+  task automatic release_and_run(input string name);
+    int first;
+    rst_n = 1'b1;
+    first = bursts;
+    #(FreeCycles * ClockPeriod);
+    $display("whole bursts after %s: %0d", name, bursts - first);
+    if (bursts == first) uncovered = 1'b1;
+  endtask
+
+  task automatic assert_reset;
     @(negedge clk);
     #2 rst_n = 1'b0;
     #1 counting = 1'b1;
-    #(ResetCycles * ClockPeriod) rst_n = 1'b1;
-    #(CyclesAfterRelease * ClockPeriod) counting = 1'b0;
+    #(ResetCycles * ClockPeriod - 1.0);
   endtask
 
   // SEQUENCE
-  // Reset is asserted once after power-up and again after free running, when bursts started by
-  // the toggling start may have latched unknown window bits.
+  // Outputs are sampled once a nanosecond from 1 ns after reset is first asserted to the end.
+  // Reset is asserted once after power-up and again after free running, when a burst started by
+  // the random start may be under way, and each release is followed by free running.
   initial begin
     #(2.5 * ClockPeriod);
-    reset_and_count();
-    #(FreeCycles * ClockPeriod);
-    reset_and_count();
+    assert_reset();
+    release_and_run("the first release");
+    assert_reset();
+    release_and_run("the second release");
+    if (unknowns == 0 && uncovered) $fatal(1, "a release was followed by no whole burst");
     $display("unknowns = %0d", unknowns);
     $finish;
   end

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 SECTIONS = ("SETUP PATHS", "HOLD PATHS", "END OF PATHS")
+LIBERTY = "LIBERTY "
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
 
@@ -65,6 +66,17 @@ def worst_slack(lines, what):
     return min(slacks)
 
 
+def liberty(text):
+    """The file name of the one Liberty file that the slack script timed with."""
+    paths = [line[len(LIBERTY):].strip() for line in text.splitlines() if line.startswith(LIBERTY)]
+    if len(paths) != 1:
+        raise ReportError(f"the report names {len(paths)} Liberty files, not one")
+    name = Path(paths[0]).name
+    if not name.endswith(".lib"):
+        raise ReportError(f"{paths[0]!r} is not a Liberty file")
+    return name
+
+
 def corner_slacks(text, corner):
     try:
         found = sections(text)
@@ -91,32 +103,60 @@ def route_violations(log_text, report_text):
     return entries
 
 
-def figures(slow_text, fast_text, route_log_text, route_report_text):
-    setup_slow, hold_slow = corner_slacks(slow_text, "slow")
+def slow_slacks(texts):
+    """Least setup and least hold slack over the slow libraries, each with its library."""
+    if not texts:
+        raise ReportError("slow corner: no report")
+    timed = []
+    for text in texts:
+        try:
+            library = liberty(text)
+        except ReportError as error:
+            raise ReportError(f"slow corner: {error}") from None
+        if library in (entry[0] for entry in timed):
+            raise ReportError(f"slow corner: {library} is timed twice")
+        timed.append((library, *corner_slacks(text, f"slow corner {library}")))
+    setup = min(timed, key=lambda entry: entry[1])
+    hold = min(timed, key=lambda entry: entry[2])
+    return (setup[1], setup[0]), (hold[2], hold[0]), timed
+
+
+def figures(slow_texts, fast_text, route_log_text, route_report_text):
+    """The flow's figures, and notes that name the library behind each slow slack."""
+    (setup_slow, setup_library), (hold_slow, hold_library), timed = slow_slacks(slow_texts)
     setup_fast, hold_fast = corner_slacks(fast_text, "fast")
-    return {
+    found = {
         "route_violations": route_violations(route_log_text, route_report_text),
         "setup_slack_slow_ns": setup_slow,
         "hold_slack_slow_ns": hold_slow,
         "setup_slack_fast_ns": setup_fast,
         "hold_slack_fast_ns": hold_fast,
     }
+    notes = [f"note: {library} gives setup slack {setup:.4f} ns and hold slack {hold:.4f} ns"
+             for library, setup, hold in timed]
+    notes.append(f"note: setup_slack_slow_ns comes from {setup_library}")
+    notes.append(f"note: hold_slack_slow_ns comes from {hold_library}")
+    return found, notes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the sequencer's flow run")
-    parser.add_argument("--slow", required=True, help="slack log at the slow corner")
+    parser.add_argument("--slow", required=True, action="append",
+                        help="slack log at the slow corner, once for each slow library")
     parser.add_argument("--fast", required=True, help="slack log at the fast corner")
     parser.add_argument("--route-log", required=True, help="the detailed router's log")
     parser.add_argument("--route-report", required=True, help="the detailed router's violation report")
     args = parser.parse_args(argv)
     try:
-        found = figures(read(args.slow), read(args.fast), read(args.route_log), read(args.route_report))
+        found, notes = figures([read(path) for path in args.slow], read(args.fast),
+                               read(args.route_log), read(args.route_report))
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    for note in notes:
+        print(note)
     return 0
 
 

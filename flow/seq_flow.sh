@@ -28,7 +28,8 @@ flow NUM_CORES=2 finish > "$SIGNOFF_DIR/flow.log" 2>&1 || {
 }
 
 # SLACK AT EACH CORNER
-for corner in slow fast; do
+# The slow corner is timed with each of its two libraries, and the figures keep the worse.
+for corner in slow_hot slow_cold fast; do
   variable="${corner^^}_LIB_FILES"
   liberty=$(flow -s "print-$variable" | sed -n "s/^$variable: //p")
   [ -f "$liberty" ] || { echo "seq_flow: $variable is not one Liberty file: '$liberty'" >&2; exit 1; }
@@ -43,5 +44,7 @@ for corner in slow fast; do
 done
 
 # FIGURES
-python3 "$root/flow/flow_figures.py" --slow "$SIGNOFF_DIR/sta_slow.log" --fast "$SIGNOFF_DIR/sta_fast.log" \
+python3 "$root/flow/flow_figures.py" \
+  --slow "$SIGNOFF_DIR/sta_slow_hot.log" --slow "$SIGNOFF_DIR/sta_slow_cold.log" \
+  --fast "$SIGNOFF_DIR/sta_fast.log" \
   --route-log "$logs/5_2_route.log" --route-report "$reports/5_route_drc.rpt"

@@ -1,3 +1,4 @@
+puts "LIBERTY $::env(SLACK_LIBERTY)"
 read_liberty $::env(SLACK_LIBERTY)
 read_db $::env(SLACK_ODB)
 read_sdc $::env(SLACK_SDC)

@@ -28,8 +28,10 @@ module trice_seq (
   logic [3:0] cycle;
 
   // START SYNCHRONISER AND EDGE
+  // The synchroniser resets high, so a start held high through reset must be seen low before
+  // its next rising edge can begin a burst.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) start_sync <= '0;
+    if (!rst_n) start_sync <= '1;
     else        start_sync <= {start_sync[1:0], start};
   end
 

@@ -73,38 +73,126 @@ def test_violation_without_box_fails():
         flow_figures.route_violations(case("seq_flow_route_rerun.log"), case("seq_flow_route_drc_no_box.rpt"))
 
 
+HOT = "sky130_fd_sc_hd__ss_100C_1v60.lib"
+COLD = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+
+
+def test_liberty_is_read_from_the_report():
+    assert flow_figures.liberty(case("seq_flow_sta_slow_cold.txt")) == COLD
+
+
+def test_report_without_one_liberty_fails():
+    with pytest.raises(flow_figures.ReportError, match="0 Liberty files"):
+        flow_figures.liberty(case("seq_flow_sta_known.txt"))
+    text = case("seq_flow_sta_slow_hot.txt")
+    doubled = text.splitlines()[0] + "\n" + text
+    with pytest.raises(flow_figures.ReportError, match="2 Liberty files"):
+        flow_figures.liberty(doubled)
+    with pytest.raises(flow_figures.ReportError, match="not a Liberty file"):
+        flow_figures.liberty(text.replace(".lib\n", ".lef\n", 1))
+
+
+def test_worse_slow_library_is_kept_in_either_order():
+    hot = case("seq_flow_sta_slow_hot.txt")
+    cold = case("seq_flow_sta_slow_cold.txt")
+    expected_setup = (pytest.approx(0.1548), COLD)
+    expected_hold = (pytest.approx(0.4021), HOT)
+    for texts in ([hot, cold], [cold, hot]):
+        setup, hold, timed = flow_figures.slow_slacks(texts)
+        assert setup == expected_setup
+        assert hold == expected_hold
+        assert len(timed) == 2
+
+
+def test_slow_library_timed_twice_fails():
+    hot = case("seq_flow_sta_slow_hot.txt")
+    with pytest.raises(flow_figures.ReportError, match="timed twice"):
+        flow_figures.slow_slacks([hot, hot])
+
+
+def test_no_slow_report_fails():
+    with pytest.raises(flow_figures.ReportError, match="no report"):
+        flow_figures.slow_slacks([])
+
+
+def test_slow_report_without_liberty_fails():
+    with pytest.raises(flow_figures.ReportError, match="slow corner: the report names 0"):
+        flow_figures.slow_slacks([case("seq_flow_sta_slow_hot.txt"), case("seq_flow_sta_known.txt")])
+
+
+def test_garbled_slow_report_fails():
+    cold = case("seq_flow_sta_slow_cold.txt").replace("0.1548   slack (MET)", "0.1548   slack")
+    with pytest.raises(flow_figures.ReportError, match=f"slow corner {COLD} setup"):
+        flow_figures.slow_slacks([case("seq_flow_sta_slow_hot.txt"), cold])
+
+
 def run_main(capsys, slow, fast, route_log, route_report):
-    code = flow_figures.main([
-        "--slow", str(CASES / slow), "--fast", str(CASES / fast),
+    arguments = []
+    for name in slow:
+        arguments += ["--slow", str(CASES / name)]
+    code = flow_figures.main(arguments + [
+        "--fast", str(CASES / fast),
         "--route-log", str(CASES / route_log), "--route-report", str(CASES / route_report),
     ])
     return code, capsys.readouterr()
 
 
+SLOW = ["seq_flow_sta_slow_hot.txt", "seq_flow_sta_slow_cold.txt"]
+
+
 def test_figures_as_printed(capsys):
-    code, out = run_main(capsys, "seq_flow_sta_known.txt", "seq_flow_sta_reordered.txt",
+    code, out = run_main(capsys, SLOW, "seq_flow_sta_reordered.txt",
                          "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
     assert code == 0
     assert out.out.splitlines() == [
         "route_violations = 0",
-        "setup_slack_slow_ns = -0.2500",
-        "hold_slack_slow_ns = 0.2063",
+        "setup_slack_slow_ns = 0.1548",
+        "hold_slack_slow_ns = 0.4021",
         "setup_slack_fast_ns = -0.2500",
         "hold_slack_fast_ns = 0.2063",
+        f"note: {HOT} gives setup slack 0.3314 ns and hold slack 0.4021 ns",
+        f"note: {COLD} gives setup slack 0.1548 ns and hold slack 0.5474 ns",
+        f"note: setup_slack_slow_ns comes from {COLD}",
+        f"note: hold_slack_slow_ns comes from {HOT}",
     ]
 
 
+def test_notes_hold_no_figure(capsys):
+    code, out = run_main(capsys, SLOW, "seq_flow_sta_reordered.txt",
+                         "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
+    assert code == 0
+    notes = [line for line in out.out.splitlines() if line.startswith("note:")]
+    assert len(notes) == 4
+    assert not any(" = " in line for line in notes)
+
+
 def test_bad_corner_prints_no_figure(capsys):
-    code, out = run_main(capsys, "seq_flow_sta_known.txt", "seq_flow_sta_no_hold.txt",
+    code, out = run_main(capsys, SLOW, "seq_flow_sta_no_hold.txt",
                          "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
     assert code == 1
     assert out.out == ""
     assert "fast corner" in out.err
 
 
+def test_one_bad_slow_library_prints_no_figure(capsys):
+    code, out = run_main(capsys, ["seq_flow_sta_slow_hot.txt", "seq_flow_sta_no_hold.txt"],
+                         "seq_flow_sta_known.txt", "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
+    assert code == 1
+    assert out.out == ""
+    assert "slow corner" in out.err
+
+
 def test_missing_report_prints_no_figure(capsys):
-    code, out = run_main(capsys, "seq_flow_sta_known.txt", "seq_flow_sta_known.txt",
+    code, out = run_main(capsys, SLOW, "seq_flow_sta_known.txt",
                          "seq_flow_route.log", "no_such_report.rpt")
+    assert code == 1
+    assert out.out == ""
+    assert "no such report" in out.err
+
+
+def test_missing_slow_report_prints_no_figure(capsys):
+    code, out = run_main(capsys, ["seq_flow_sta_slow_hot.txt", "no_such_report.txt"],
+                         "seq_flow_sta_known.txt", "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
     assert code == 1
     assert out.out == ""
     assert "no such report" in out.err
