@@ -1,9 +1,10 @@
+SHELL  := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 BUILD  := build
 CURVE_POINTS := 0.45,0.6,0.75,0.9,1.05,1.2,1.35,1.5,1.65,1.8
 
-.PHONY: all requirements rtl layout extract curve-build curve crossings records datasheet check test signoff system clean
+.PHONY: all requirements rtl layout extract curve-build curve crossings records datasheet check test signoff minutes system spread clean
 
 all: rtl layout extract curve-build
 
@@ -41,9 +42,14 @@ $(BUILD)/requirements.stamp: requirements.txt
 	touch $@
 
 # MAIN JOB AND TESTS
+# The pa bench at the nominal point prints output power, efficiency and DC power first, then the
+# whole circuit runs its test sequences. spread adds the detector's mismatch samples at typical.
 system: requirements rtl extract
-	signoff sim signoff/trice.toml system --corner tt
-	signoff sim signoff/trice.toml pa --corner tt --at vpa=0.9,1.0,1.2
+	signoff sim signoff/trice.toml pa --corner tt --at vpa=0.9,1.0,1.2 --samples 0 --out $(BUILD)/system/pa
+	signoff sim signoff/trice.toml system --corner tt --out $(BUILD)/system/system
+
+spread: requirements rtl extract
+	signoff sim signoff/trice.toml pa --corner tt --at vpa=0.9,1.2 --out $(BUILD)/spread
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS := ss_low_passives,ff_high_passives,ff_cold,ff_hot_low_vdd,ss_cold_high_vdd
@@ -57,15 +63,21 @@ crossings: requirements all
 	-signoff sim crossings/trice_crossings.toml system --corner $(CROSSINGS) --out $(CROSSING_RUNS)/system
 	$(PYTHON) tools/crossings_record.py --runs $(CROSSING_RUNS) --commit $$(git rev-parse --short HEAD) --out doc/crossings.rst
 
+# Each step prints its wall, user and system seconds, and the runs' minutes by bench follow.
+export TIMEFORMAT := %R s wall, %U s user, %S s system
+
 test: requirements
-	$(PYTHON) -m pytest -q tests
+	time $(PYTHON) -m pytest -q tests
 
 CONFIGS := trice trice_drvout trice_sw trice_det
 
 signoff: requirements all
-	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do time signoff run signoff/$$config.toml || status=1; done; exit $$status
 
-check: test signoff
+minutes:
+	$(PYTHON) tools/bench_minutes.py $(addprefix $(BUILD)/signoff/,$(CONFIGS))
+
+check: test signoff minutes
 
 clean:
 	rm -rf $(BUILD)

@@ -1,10 +1,17 @@
-TRICE output stage, detector and idle comparators through one enable burst
+TRICE output stage, detector and both comparators through one enable burst
 .include $ROOT/spice/trice_core.spice
 
 .param trf=408.163p
-.param thr_lo_v=0.1
-.param thr_hi_v=0.4
+.param t_en={1n+2.8*trf} $ 0.8 of a period after a clock edge
 .param en_delay=0 $ moves the enable edge against the clock phase
+
+* TEST PROGRAM THRESHOLDS
+* The comparators' flying capacitors charge to the threshold pins before they land on det and
+* det_ref, so the pins carry the test program's levels, held to the typical curve.
+.param thr_lo_dbm=-1
+.param thr_hi_dbm=6.4
+.param thr_lo_v=0.0635
+.param thr_hi_v=0.2133
 
 * SUPPLIES AND PACKAGE BOND WIRES
 vvdd vdd_s 0 {vdd}
@@ -18,12 +25,20 @@ rvpa vpa_l vpa 0.1
 * The clock runs throughout and rests low between pulses, so the switch is off whenever pa_on is low.
 vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf})
 rrf rf_s rf_in 50
-ven en_s 0 pwl(0 0 {5n+en_delay} 0 {5.1n+en_delay} {vdd} {66n+en_delay} {vdd} {66.1n+en_delay} 0)
+ven en_s 0 pwl(0 0 {t_en+en_delay} 0 {t_en+0.1n+en_delay} {vdd} {t_en+51n+en_delay} {vdd}
++ {t_en+51.1n+en_delay} 0)
 ren en_s pa_on 1k
 
-* IDLE COMPARATORS
-rstack stack 0 10k
-rstrobe strobe 0 10k
+* COMPARATOR CONTROL
+* Stack and strobe rise 40 and 50 ns after the enable, as the sequencer drives them, through the
+* same logic buffer as in the system bench. The detector is read over the period before the
+* strobe, so the burst ends 1 ns after it.
+vstack stack_s 0 pwl(0 0 {t_en+40n+en_delay} 0 {t_en+40.1n+en_delay} {vdd})
+xbuf_stack stack_s 0 0 vdd vdd stack sky130_fd_sc_hd__buf_2
+vstrobe strobe_s 0 pwl(0 0 {t_en+50n+en_delay} 0 {t_en+50.1n+en_delay} {vdd})
+xbuf_strobe strobe_s 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+
+* THRESHOLD PINS
 vthrlo thr_lo_s 0 {thr_lo_v}
 rthrlo thr_lo_s thr_lo 1k
 vthrhi thr_hi_s 0 {thr_hi_v}
@@ -36,7 +51,7 @@ rant rf_out 0 50
 .control
 set num_threads=1
 save v(pa_on) v(rf_out) v(x1.xsw.mid) v(x1.d) v(x1.g) v(vpa_s) v(vdd_s) v(vdd) v(det) v(det_ref) i(vvpa) i(vvdd)
-tran 4p 75n 0 4p
+tran 8p 55n 0 8p
 let pa_on = v(pa_on)
 let rf_out = v(rf_out)
 let mid = v(x1.xsw.mid)

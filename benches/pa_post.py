@@ -20,8 +20,7 @@ LOAD_OHM = 50.0
 # WINDOWS, FROM EN_RISE
 SETTLED_START = 30e-9
 SETTLED_END = 50e-9
-DETECTOR_READ = 50e-9
-SETTLE_LIMIT = 60e-9
+DETECTOR_READ = 50e-9  # strobe
 SETTLE_BAND_DB = 2.0
 AFTER_FALL = 1e-9  # record kept past en_fall for the turn-off peak
 TIME_TOLERANCE = 1e-12
@@ -101,20 +100,16 @@ def enable_edges(record):
         raise MeasureError("pa_on never falls through vdd/2 after it rose")
     en_fall = falls[0]
 
-    if en_fall < en_rise + settle_periods() * PERIOD - TIME_TOLERANCE:
+    if en_fall < en_rise + DETECTOR_READ - TIME_TOLERANCE:
         raise MeasureError(
             f"pa_on falls {1e9 * (en_fall - en_rise):.2f} ns after it rose, "
-            f"before the settling window ends")
+            f"before the detector is read")
     if record["time"][-1] < en_fall + AFTER_FALL:
         raise MeasureError("the record ends too soon after pa_on falls")
     return en_rise, en_fall
 
 
 # FIGURES
-
-def settle_periods():
-    return int(math.floor(SETTLE_LIMIT / PERIOD + 1e-6))
-
 
 def harmonic(values, order):
     phase = 2 * np.pi * order * np.arange(len(values)) / POINTS_PER_PERIOD
@@ -149,29 +144,37 @@ def detector_period(record, start):
     return 1e3 * resample(record, record["det"] - record["det_ref"], start, 1)
 
 
+def detector_reading(record, en_rise):
+    # The comparators decide on the last whole period before the strobe, 50 ns after enable.
+    return detector_period(record, en_rise + DETECTOR_READ - PERIOD)
+
+
 def detector_error(record, en_rise, pout_dbm, curve):
-    diff_mv = detector_period(record, en_rise + DETECTOR_READ)
+    diff_mv = detector_reading(record, en_rise)
     errors = [curve.power_dbm(value) - pout_dbm for value in (diff_mv.min(), diff_mv.max())]
     return max(errors, key=abs)
 
 
 def detector_settle(record, en_rise, pout_dbm, curve):
-    periods = settle_periods()
+    # Whole periods from enable, then the read period itself. A detector still outside the band
+    # when it is read gives a time past the read, so the row fails.
+    starts = [en_rise + index * PERIOD for index in range(int(math.floor(DETECTOR_READ / PERIOD + 1e-6)))]
+    starts.append(en_rise + DETECTOR_READ - PERIOD)
     last_outside = -1
-    for index in range(periods):
-        diff_mv = float(np.mean(detector_period(record, en_rise + index * PERIOD)))
+    for index, start in enumerate(starts):
+        diff_mv = float(np.mean(detector_period(record, start)))
         if not (curve.contains(diff_mv) and abs(curve.power_dbm(diff_mv) - pout_dbm) <= SETTLE_BAND_DB):
             last_outside = index
-    if last_outside == periods - 1:
-        print(f"pa_post: the detector is not settled {1e9 * SETTLE_LIMIT:.0f} ns after enable",
-              file=sys.stderr)
+    if last_outside == len(starts) - 1:
+        print(f"pa_post: the detector is not settled when it is read, "
+              f"{1e9 * DETECTOR_READ:.0f} ns after enable", file=sys.stderr)
     return 1e9 * (last_outside + 1) * PERIOD
 
 
 def measure(record, curve=None):
     en_rise, _ = enable_edges(record)
     figures = output_figures(record, en_rise)
-    figures["det_diff_mv"] = float(np.mean(detector_period(record, en_rise + DETECTOR_READ)))
+    figures["det_diff_mv"] = float(np.mean(detector_reading(record, en_rise)))
     if curve is not None:
         # A detector reading off the curve leaves out only the two detector figures, so a dead
         # or detuned PA still gets its output figures and the detector rows report no value.

@@ -12,8 +12,8 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 
 * The tighter charge tolerance keeps the digital bridges from stalling the time step at clock edges.
 .option chgtol=1e-16
-.param thr_lo_v=0.0623
-.param thr_hi_v=0.2148
+.param thr_lo_v=0.0635
+.param thr_hi_v=0.2133
 .param trf=408.163p
 
 * SUPPLIES AND PACKAGE BOND WIRES
@@ -26,21 +26,24 @@ rvpa vpa_l vpa 0.1
 vvss vss 0 0
 
 * TESTER SIGNALS
-* Sequence 1 runs with the RF clock parked low and start held high past done, sequence 2 with
-* the clock running and the test thresholds, sequence 3 with thr_hi dropped below the PA's level.
+* Sequence 1 runs with the test thresholds and holds start high past done, sequence 2 drops thr_hi
+* below the PA's level, and sequence 3 runs with the RF clock parked low, as for a dead PA. Each
+* window bit then rises and falls once. Reset is released between clock edges, and start is low
+* at the first edge after it, as the synchroniser requires.
+.param rf_pulses=684 $ the clock parks low at 280 ns, after the second latch
 vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 15n 0 15.2n {vdd})
+vrst rst_s 0 pwl(0 0 11n 0 11.2n {vdd})
 rrst rst_s rst_n 50
-vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 200n {vdd} 200.2n 0 220n 0 220.2n {vdd} 240n {vdd} 240.2n 0
-+ 420n 0 420.2n {vdd} 440n {vdd} 440.2n 0)
+vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 180n {vdd} 180.2n 0 190n 0 190.2n {vdd} 210n {vdd} 210.2n 0
++ 340n 0 340.2n {vdd} 360n {vdd} 360.2n 0)
 rstart start_s start 50
 vpaen pa_en 0 0
-vrf rf_s 0 pulse(0 {vdd} 200n 40p 40p {trf/2-40p} {trf})
+vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf} {rf_pulses})
 rrf rf_s rf_in 50
 vthrlo thr_lo_s 0 {thr_lo_v}
 rthrlo thr_lo_s thr_lo 1k
-vthrhi thr_hi_s 0 pwl(0 {thr_hi_v} 400n {thr_hi_v} 401n {thr_lo_v})
+vthrhi thr_hi_s 0 pwl(0 {thr_hi_v} 190n {thr_hi_v} 191n {thr_lo_v} 300n {thr_lo_v} 301n {thr_hi_v})
 rthrhi thr_hi_s thr_hi 1k
 
 * SEQUENCER
@@ -52,7 +55,8 @@ rant rf_out 0 50
 
 .control
 set num_threads=1
-tran 1n 640n 0 5p
+save v(vdd_s) v(done) v(win_lo) v(win_hi)
+tran 1n 505n 0 8p
 let vdd_v = v(vdd_s)
 let done = v(done)
 let win_lo = v(win_lo)

@@ -7,15 +7,14 @@ TRICE test mode on a part whose output network is detuned, one test sequence
 .param vpa_test=0.9
 .param thr_lo_dbm=-1
 .param thr_hi_dbm=6.4
-.param thr_lo_v=0.0623
-.param thr_hi_v=0.2148
+.param thr_lo_v=0.0635
+.param thr_hi_v=0.2133
 .param trf=408.163p
 .option chgtol=1e-16
 
 * DETUNED PART
 * A defect puts 2.9 pF across the drain, several times the shunt capacitance, so the network is
-* detuned and the part puts out about 6 dB less at 0.9 V (-2.0 dBm at typical). It must read
-* below the window.
+* detuned and the output power falls. The part must read below the window.
 .subckt trice_net_detuned d vpa out vss
 xnet d vpa out vss trice_net
 xdefect d vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -44,7 +43,7 @@ vvss vss 0 0
 * TESTER SIGNALS
 vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 15n 0 15.2n {vdd})
+vrst rst_s 0 pwl(0 0 11n 0 11.2n {vdd})
 rrst rst_s rst_n 50
 vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 40n {vdd} 40.2n 0)
 rstart start_s start 50
@@ -65,18 +64,21 @@ rant rf_out 0 50
 
 .control
 set num_threads=1
-tran 1n 220n 0 5p
+save v(vdd_s) v(done) v(win_lo) v(win_hi) v(det) v(det_ref) v(pa_on) v(rf_out)
+tran 1n 190n 0 8p
 let vdd_v = v(vdd_s)
 let done = v(done)
 let win_lo = v(win_lo)
 let win_hi = v(win_hi)
+let pa_on = v(pa_on)
+let rf_out = v(rf_out)
 let difference = v(det) - v(det_ref)
 meas tran held avg difference from=94.5n to=94.908n
 let det_diff_mv = held*1e3
 echo "det_diff_mv = $&det_diff_mv"
+* The record keeps the simulator's own time points, because rf_out needs them for its fundamental.
 set wr_singlescale
 set wr_vecnames
-linearize vdd_v done win_lo win_hi
-wrdata system.txt vdd_v done win_lo win_hi
+wrdata system.txt vdd_v done win_lo win_hi pa_on rf_out
 .endc
 .end

@@ -4,9 +4,16 @@ import math
 import os
 import sys
 
-# Expected (win_lo, win_hi) after each test sequence: RF stopped, in window, above.
-EXPECTED = [(0, 0), (1, 0), (1, 1)]
+import numpy as np
+
+from pa_post import LOAD_OHM, PERIOD, SETTLED_END, SETTLED_START, crossings, harmonic, resample
+
+# Expected (win_lo, win_hi) after each test sequence: in window, above, RF stopped.
+EXPECTED = [(1, 0), (1, 1), (0, 0)]
 SAMPLE_DELAY_S = 5e-9
+
+# Linear interpolation over coarser steps reads the fundamental low.
+MAX_STEP_S = PERIOD / 40
 
 
 class RecordError(Exception):
@@ -85,6 +92,41 @@ def window_errors(record, expected=EXPECTED):
     return errors, len(edges)
 
 
+def output_power_dbm(record):
+    """Fundamental power into the antenna over the pa bench's settled window of the first burst."""
+    for name in ("pa_on", "rf_out"):
+        if name not in record:
+            raise RecordError(f"no column {name}")
+    time = np.asarray(record["time"])
+    pa_on = np.asarray(record["pa_on"])
+    level = float(np.median(record["vdd_v"])) / 2
+
+    rises = crossings(time, pa_on, level, rising=True)
+    if len(rises) == 0:
+        raise RecordError("pa_on never rises through vdd/2")
+    en_rise = rises[0]
+    periods = int(math.floor((SETTLED_END - SETTLED_START) / PERIOD + 1e-6))
+    end = en_rise + SETTLED_END
+    start = end - periods * PERIOD
+
+    falls = crossings(time, pa_on, level, rising=False)
+    if np.any((falls > en_rise) & (falls < end)):
+        raise RecordError("pa_on falls before the settled window ends")
+    if time[-1] < end:
+        raise RecordError("the record ends before the settled window does")
+    first = max(int(np.searchsorted(time, start)) - 1, 0)
+    last = int(np.searchsorted(time, end)) + 1
+    step = float(np.max(np.diff(time[first:last])))
+    if step > MAX_STEP_S:
+        raise RecordError(f"the record steps {1e12 * step:.1f} ps in the settled window, "
+                          f"more than {1e12 * MAX_STEP_S:.1f} ps")
+
+    v1 = harmonic(resample(record, np.asarray(record["rf_out"]), start, periods), 1)
+    if v1 <= 0:
+        raise RecordError("rf_out has no fundamental")
+    return 10 * math.log10(v1 ** 2 / (2 * LOAD_OHM) / 1e-3)
+
+
 def parse_expected(text):
     expected = []
     for item in text.split(","):
@@ -98,8 +140,10 @@ def parse_expected(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Window errors of the system bench")
     parser.add_argument("record", nargs="?", help="default: $SIGNOFF_DIR/system.txt")
-    parser.add_argument("--expect", default="00,10,11",
-                        help="win_lo win_hi after each sequence, comma separated (default 00,10,11)")
+    parser.add_argument("--expect", default="10,11,00",
+                        help="win_lo win_hi after each sequence, comma separated (default 10,11,00)")
+    parser.add_argument("--pout", action="store_true",
+                        help="also print pout_dbm, the first burst's output power (needs pa_on and rf_out)")
     args = parser.parse_args(argv)
     try:
         expected = parse_expected(args.expect)
@@ -107,12 +151,16 @@ def main(argv=None):
         parser.error(str(error))
     path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "system.txt")
     try:
-        errors, sequences = window_errors(read_record(path), expected)
+        record = read_record(path)
+        errors, sequences = window_errors(record, expected)
+        pout_dbm = output_power_dbm(record) if args.pout else None
     except RecordError as error:
         print(f"system_post: {error}", file=sys.stderr)
         return 1
     print(f"sequences_done = {sequences}")
     print(f"window_errors = {errors}")
+    if pout_dbm is not None:
+        print(f"pout_dbm = {pout_dbm:.3f}")
     return 0
 
 

@@ -357,8 +357,8 @@ def draw_sw(layout):
 
     # NFET_G5V0D10V5 CASCODE
     # The gate bar sits on the drain side, so the mid strap never crosses vdd met1. Every strip
-    # keeps met1 over its whole length. Met1 on the strip ends alone saves about 25 fF of drain
-    # charge but adds about 2 ohms of li in series, which the capacitance-only extraction hides.
+    # keeps met1 over its whole length. Met1 on the strip ends alone would lower the drain charge,
+    # but it leaves li in series along each strip, which the capacitance-only extraction hides.
     cascode_strips, cascode_bar = switch_row(cell, x2, 0, cascode, (0.05, 4.93), bar_right=True)
     ring = tap_ring(cell, x2 - 0.38, -0.38, x2 + 6.0, rows + 0.38)
     rect(cell, "hvi", x2 - 0.67 - 0.185, -0.67 - 0.185, x2 + 6.29 + 0.185, rows + 0.67 + 0.185)

@@ -233,9 +233,9 @@ def trap_network(load, ql, corners, detune):
 def centre_trap(load, ql, corners):
     """Trap whose worst HD2 over the MIM corners is least.
 
-    The MIM corners move C_t by about 12 % while the coil stays, so a notch placed exactly on 2f0
-    at nominal is far off it at the low corner. Setting it between the corners gives up a few dB at
-    nominal and gains about 2 dB at the worst corner.
+    The MIM corners move C_t while the coil stays, so a notch placed exactly on 2f0 at nominal is far
+    off it at the low corner. Setting it between the corners gives up some rejection at nominal for
+    more at the worst corner.
     """
     nets = [trap_network(load, ql, corners, detune) for detune in TRAP_DETUNE]
     return min(nets, key=lambda net: max(net["hd2"].values()))
@@ -274,8 +274,8 @@ def supply_parts(net, corner):
 
 
 # NGSPICE
-# The benches run in ngspice's HSPICE compatibility mode, which moves the switch's charge by a
-# few femtofarads, so every run here uses the same start-up lines.
+# The benches run in ngspice's HSPICE compatibility mode, which moves the switch's charge, so
+# every run here uses the same start-up lines.
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 

@@ -19,8 +19,8 @@ spec.loader.exec_module(pa_post)
 F0 = 2.45e9
 PERIOD = 1 / F0
 EN_RISE = 5.05e-9  # middle of a 100 ps ramp from 5.0 ns
-EN_FALL = 65.05e-9
-END = 70e-9
+EN_FALL = 56.05e-9  # 51 ns after the rise, as the pa deck has it
+END = 58e-9
 
 # KNOWN ANSWERS
 V1 = 0.6
@@ -44,10 +44,11 @@ def ramp(time, start, width):
     return np.clip((time - start) / width, 0.0, 1.0)
 
 
-def record_columns(offset_mv=0.0, ripple_mv=10.0, glitch_at=None):
+def record_columns(offset_mv=0.0, ripple_mv=10.0, glitch_at=None, strobe_step_mv=0.0, fall=56.0e-9,
+                   glitch_mv=500.0):
     time = time_axis()
     vdd = 1.8
-    pa_on = vdd * (ramp(time, 5.0e-9, 0.1e-9) - ramp(time, 65.0e-9, 0.1e-9))
+    pa_on = vdd * (ramp(time, 5.0e-9, 0.1e-9) - ramp(time, fall, 0.1e-9))
     after = time - EN_RISE
     phase = 2 * np.pi * F0 * after
 
@@ -56,12 +57,13 @@ def record_columns(offset_mv=0.0, ripple_mv=10.0, glitch_at=None):
     rf_out = amplitude * (np.sin(phase) + 10 ** (HD2_DBC / 20) * np.sin(2 * phase + 0.7))
 
     mid = 1.0 + 0.3 * np.sin(phase) ** 2 * (after > 0)
-    mid = mid + (VDS_PEAK - mid) * np.exp(-(((time - 65.2e-9) / 20e-12) ** 2))
+    mid = mid + (VDS_PEAK - mid) * np.exp(-(((time - 56.2e-9) / 20e-12) ** 2))
 
     diff_mv = DIFF_SETTLED_MV * ramp(time, EN_RISE, RAMP)
     diff_mv = diff_mv + (offset_mv + ripple_mv * np.sin(phase)) * (after > RAMP)
     if glitch_at is not None:
-        diff_mv = np.where(np.abs(after - glitch_at) < 0.1e-9, 500.0, diff_mv)
+        diff_mv = np.where(np.abs(after - glitch_at) < 0.1e-9, glitch_mv, diff_mv)
+    diff_mv = diff_mv + strobe_step_mv * (after > 50e-9)
 
     return {
         "time": time,
@@ -171,6 +173,31 @@ def test_detector_settle_restarts_after_excursion(capsys, tmp_path):
     assert code == 0
     # The excursion leaves the curve in the period holding 40 ns, so settling ends with that period.
     assert figures["det_settle_ns"] == pytest.approx(1e9 * math.ceil(40.1e-9 / PERIOD) * PERIOD, abs=1e-3)
+
+
+def test_detector_read_ends_at_the_strobe(capsys, tmp_path):
+    # A step of 30 mV (3 dB on the test curve) right after the strobe must not reach the reading.
+    path = write_record(tmp_path / "pa.txt", record_columns(ripple_mv=0.0, strobe_step_mv=30.0))
+    code, figures, _ = run(capsys, "--record", str(path), "--curve", str(LINEAR_CURVE))
+    assert code == 0
+    assert figures["det_diff_mv"] == pytest.approx(DIFF_SETTLED_MV, abs=0.01)
+    assert figures["det_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_detector_unsettled_at_the_read_lies_past_it(capsys, tmp_path):
+    # 190 mV for 0.2 ns lifts the read period's mean by about 4 dB, still on the curve.
+    path = write_record(tmp_path / "pa.txt", record_columns(ripple_mv=0.0, glitch_at=49.8e-9, glitch_mv=190.0))
+    code, figures, error = run(capsys, "--record", str(path), "--curve", str(LINEAR_CURVE))
+    assert code == 0
+    assert figures["det_settle_ns"] > 50.0
+    assert "not settled" in error
+
+
+def test_enable_falling_before_the_read_fails(capsys, tmp_path):
+    path = write_record(tmp_path / "pa.txt", record_columns(fall=49.0e-9))
+    code, _, error = run(capsys, "--record", str(path), "--no-curve")
+    assert code == 1
+    assert "before the detector is read" in error
 
 
 def test_detector_outside_curve_gives_no_detector_figures(capsys, tmp_path):

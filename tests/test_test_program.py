@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.detector_curve import DetectorCurve  # noqa: E402
 
-DECKS = ["benches/system.sp", "benches/system_detuned.sp"]
+DECKS = ["benches/system.sp", "benches/system_detuned.sp", "benches/pa.sp"]
 
 
 def deck_params(path):

@@ -397,7 +397,7 @@ def png(figure):
     figure.savefig(drawn, format="png", dpi=DPI)
     plt.close(figure)
 
-    # A full-colour PNG of a waveform runs past 60 kB, and 64 palette colours look the same.
+    # A palette of PNG_COLORS looks the same as full colour in a much smaller file.
     drawn.seek(0)
     packed = io.BytesIO()
     with Image.open(drawn) as image:
