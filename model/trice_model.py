@@ -704,7 +704,9 @@ def dbm(watts):
 @dataclass
 class Detector:
     amplitude_v: np.ndarray  # tone amplitude at out
-    diff_v: np.ndarray  # det - det_ref
+    diff_v: np.ndarray  # det - det_ref, mean over the reading period
+    diff_low_v: np.ndarray  # least and greatest det - det_ref over the same period
+    diff_high_v: np.ndarray
     power_w: float
 
 
@@ -722,7 +724,8 @@ class DetectorReading:
 
 
 def infer_power(detector, amplitude_v, pout_dbm, curve):
-    """Output power that the typical curve reads from the detector at this out amplitude."""
+    """Output power that the typical curve reads from the detector at this out amplitude. The error
+    is the worse of the ripple's two extremes against the output power, as the pa bench reads it."""
     # The fundamental of out stands for the amplitude of the tone that the transfer was taken with.
     reading = DetectorReading(amplitude_v)
     low, high = float(detector.amplitude_v[0]), float(detector.amplitude_v[-1])
@@ -731,12 +734,16 @@ def infer_power(detector, amplitude_v, pout_dbm, curve):
                         f"({low:.4f} to {high:.4f} V)")
         return reading
     reading.diff_mv = 1e3 * float(np.interp(amplitude_v, detector.amplitude_v, detector.diff_v))
+    extremes = [1e3 * float(np.interp(amplitude_v, detector.amplitude_v, values))
+                for values in (detector.diff_low_v, detector.diff_high_v)]
     try:
         reading.power_dbm = curve.power_dbm(reading.diff_mv)
+        errors = [curve.power_dbm(value) - pout_dbm for value in extremes]
     except OutsideCurve as error:
+        reading.power_dbm = None
         reading.note = f"detector difference off the typical curve: {error}"
         return reading
-    reading.error_db = reading.power_dbm - pout_dbm
+    reading.error_db = max(errors, key=abs)
     return reading
 
 
@@ -1072,10 +1079,16 @@ def record_from_dict(data, source="record"):
     # DRIVER AND DETECTOR
     driver_power = reader.number("driver.power_w", 0)
     amplitude = reader.axis("detector.amplitude_v")
-    diff = reader.array("detector.diff_v")
-    if len(diff) != len(amplitude):
-        reader.fail(f"detector.diff_v has {len(diff)} points against {len(amplitude)} of detector.amplitude_v")
-    detector = Detector(amplitude, diff, reader.number("detector.power_w", 0))
+    diff = {}
+    for name in ("diff_v", "diff_low_v", "diff_high_v"):
+        diff[name] = reader.array(f"detector.{name}")
+        if len(diff[name]) != len(amplitude):
+            reader.fail(f"detector.{name} has {len(diff[name])} points against {len(amplitude)} "
+                        f"of detector.amplitude_v")
+    if np.any(diff["diff_low_v"] > diff["diff_v"]) or np.any(diff["diff_high_v"] < diff["diff_v"]):
+        reader.fail("detector.diff_v lies outside detector.diff_low_v and detector.diff_high_v")
+    detector = Detector(amplitude, diff["diff_v"], diff["diff_low_v"], diff["diff_high_v"],
+                        reader.number("detector.power_w", 0))
 
     return Record(corner, vdd, vpa, temp, frequency, network, switch, gate, driver_power, detector, str(source))
 

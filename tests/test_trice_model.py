@@ -310,9 +310,9 @@ def test_table_is_bilinear_and_extended():
     assert switch.current(2.0, 1.0) == pytest.approx(bilinear(1.8, 1.0))
     assert switch.current(-0.2, 1.0) == pytest.approx(bilinear(0.0, 1.0))
 
-    assert switch.charge(0.5) == pytest.approx(150e-15)
-    assert switch.capacitance(3.0) == pytest.approx(100e-15)
-    assert switch.charge(6.0) == pytest.approx(800e-15)
+    assert switch.charge(0.5) == pytest.approx(150e-15, rel=1e-9, abs=0)
+    assert switch.capacitance(3.0) == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert switch.charge(6.0) == pytest.approx(800e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("middle_ohm, top_ohm", [(2.0, 3.0), (3.0, 2.0)])
@@ -462,27 +462,49 @@ def test_gate_with_two_pulses_fails():
 
 # DETECTOR
 
-def detector_reading_off_by(curve, offset_db):
-    """Transfer that makes the detector read offset_db above the power of a tone."""
+def detector_reading_off_by(curve, offset_db, low_db=None, high_db=None):
+    """Transfer whose period mean reads offset_db above the power of a tone, its least and
+    greatest difference low_db and high_db above it."""
     amplitude = np.linspace(0.3, 0.6, 31)
     power_dbm = 10 * np.log10(amplitude**2 / (2 * 50.0) / 1e-3)
-    diff = np.array([curve.difference_mv(value + offset_db) for value in power_dbm]) / 1e3
-    return model.Detector(amplitude, diff, 0.0)
+
+    def reading(offset):
+        return np.array([curve.difference_mv(value + offset) for value in power_dbm]) / 1e3
+
+    low = reading(offset_db if low_db is None else low_db)
+    high = reading(offset_db if high_db is None else high_db)
+    return model.Detector(amplitude, reading(offset_db), low, high, 0.0)
+
+
+def tone_power_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / 100 / 1e-3)
 
 
 @pytest.mark.parametrize("offset_db", [1.0, -1.0])
 def test_inferred_power_and_error(curve, offset_db):
     detector = detector_reading_off_by(curve, offset_db)
     amplitude = 0.45
-    pout_dbm = 10 * math.log10(amplitude**2 / 100 / 1e-3)
+    pout_dbm = tone_power_dbm(amplitude)
     reading = model.infer_power(detector, amplitude, pout_dbm, curve)
     assert reading.on_curve
     assert reading.error_db == pytest.approx(offset_db, abs=0.05)
     assert reading.power_dbm == pytest.approx(pout_dbm + offset_db, abs=0.05)
+    assert reading.diff_mv == pytest.approx(curve.difference_mv(pout_dbm + offset_db), abs=0.3)
+
+
+@pytest.mark.parametrize("low_db, high_db, worse_db", [(-0.4, 0.2, -0.4), (-0.1, 0.5, 0.5)])
+def test_error_is_the_worse_ripple_extreme(curve, low_db, high_db, worse_db):
+    detector = detector_reading_off_by(curve, 0.05, low_db, high_db)
+    amplitude = 0.45
+    pout_dbm = tone_power_dbm(amplitude)
+    reading = model.infer_power(detector, amplitude, pout_dbm, curve)
+    assert reading.error_db == pytest.approx(worse_db, abs=0.05)
+    assert reading.power_dbm == pytest.approx(pout_dbm + 0.05, abs=0.05)
 
 
 def test_reading_off_the_curve_is_reported(curve):
-    detector = model.Detector(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.0)
+    detector = model.Detector(np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, 0.99]),
+                              np.array([0.0, 1.01]), 0.0)
     reading = model.infer_power(detector, 0.5, 7.0, curve)
     assert not reading.on_curve
     assert reading.diff_mv == pytest.approx(500.0)
@@ -497,10 +519,14 @@ def test_amplitude_outside_the_transfer_is_reported(curve):
     assert "outside the detector transfer" in reading.note
 
 
-def test_typical_detector_figures(typical_result):
+def test_typical_detector_figures(typical, typical_result, curve):
     figures = typical_result.figures()
     assert figures["det_on_curve"] == 1
-    assert figures["det_error_db"] == pytest.approx(figures["det_pout_dbm"] - figures["pout_dbm"])
+    # The made-up record's ripple is 1.5 mV below and 2.5 mV above its mean, so the greatest
+    # difference gives the worse error.
+    high_mv = figures["det_diff_mv"] + 2.5
+    assert figures["det_error_db"] == pytest.approx(curve.power_dbm(high_mv) - figures["pout_dbm"], abs=1e-3)
+    assert figures["det_error_db"] > figures["det_pout_dbm"] - figures["pout_dbm"]
 
 
 # RECORD ERRORS
@@ -535,6 +561,11 @@ def swap_two(values):
     ("switch.vd", swap_two, False, "switch.vd does not rise strictly"),
     ("gate.t", swap_two, False, "gate.t does not rise strictly"),
     ("detector.amplitude_v", swap_two, False, "detector.amplitude_v does not rise strictly"),
+    ("detector.diff_low_v", None, True, "missing key detector.diff_low_v"),
+    ("detector.diff_high_v", lambda high: high[:-1], False, "detector.diff_high_v has 20 points against 21"),
+    ("detector", lambda detector: dict(detector, diff_low_v=detector["diff_high_v"],
+                                       diff_high_v=detector["diff_low_v"]), False,
+     "detector.diff_v lies outside detector.diff_low_v and detector.diff_high_v"),
     ("network.c_shunt", 0.0, False, "network.c_shunt = 0.0 must be above 0"),
     ("network.l_match", -2.266e-9, False, "network.l_match = -2.266e-09 must be above 0"),
     ("network.r_feed", -1.0, False, "network.r_feed = -1.0 must be at least 0"),
