@@ -10,8 +10,6 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 .param thr_lo_dbm=-1
 .param thr_hi_dbm=6.4
 
-* The tighter charge tolerance keeps the digital bridges from stalling the time step at clock edges.
-.option chgtol=1e-16
 .param thr_lo_v=0.0635
 .param thr_hi_v=0.2133
 .param trf=408.163p

@@ -10,7 +10,6 @@ TRICE test mode on a part whose output network is detuned, one test sequence
 .param thr_lo_v=0.0635
 .param thr_hi_v=0.2133
 .param trf=408.163p
-.option chgtol=1e-16
 
 * DETUNED PART
 * A defect puts 2.9 pF across the drain, several times the shunt capacitance, so the network is
