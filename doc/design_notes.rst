@@ -10,27 +10,29 @@ Cascode current at ss
 
 The nfet_g5v0d10v5 cascode, with its gate on the 1.62 V rail at ss, saturates far below the
 Class-E peak switch current of 3.6·Veff/R. In scratch ngspice decks on the kit's combined
-library, a DC operating point of the pair (nfet_01v8 120 um under nfet_g5v0d10v5 250 um, drain
-at 1 V) gave 11.1 mA at ss and 85 C, 13.4 mA at ss and
--40 C, and 18.4 mA at tt. The drain charge equivalent Q(Vpk)/Vpk from 0 to 3.65 V, from a 1 ns
-drain ramp with the gate low, measured 0.89
-fF per um of cascode width at ss and 1.07 fF/um at ff. Because the charge limit and the current
-need both scale with 1/R, no choice of R lifts the ratio. The sizing script prints the ratio of
-the pair's current at ss (1.62 V, 85 C and -40 C, drain at 1 V) to the peak current at vpa
-1.2 V. In its table for the first cut (nfet_01v8 164 um under nfet_g5v0d10v5 400 um, R 91.4
-ohm) it is 0.39
-at 85 C and 0.48 at -40 C. The switch then runs current-limited with 0.4 to 0.55 V on the drain
-while it conducts, and the ss_hot rows of output power and efficiency are missed.
+library (commit 0472ca5), a DC operating point of the pair (nfet_01v8 120 um under nfet_g5v0d10v5
+250 um, drain at 1 V) gave 11.1 mA at ss and 85 C, 13.4 mA at ss and -40 C, and 18.4 mA at tt.
+The same decks measured the drain charge equivalent Q(Vpk)/Vpk from 0 to 3.65 V, from a 1 ns
+drain ramp with the gate low, as 0.89 fF per um of cascode width at ss and 1.07 fF/um at ff.
+Because the charge limit and the current need both scale with 1/R, no choice of R lifts the
+ratio. The sizing script prints the ratio of the pair's current at ss (1.62 V, 85 C and -40 C,
+drain at 1 V) to the peak current at vpa 1.2 V. For the extracted switch (nfet_01v8 164 um under
+nfet_g5v0d10v5 400 um, R 83.1 ohm), ``python3 model/size_network.py`` on commit d345394 prints
+0.36 at 85 C and 0.44 at -40 C, against 0.74 at ff and 85 C. The switch then runs
+current-limited near the cascode's knee while it conducts, and the ss_hot rows of output power
+and efficiency are missed.
 
 Attempts at ss_hot (pout_0v9 needs 3 dBm at 0.9 V, efficiency 18 % at 0.9 and 1.2 V). The
-first was a scratch run of the pa deck with stand-ins for the detector and comparators, measured
-by ``benches/pa_post.py --no-curve``. The others are ``signoff sim signoff/trice.toml curve
---corner tt`` and ``--corner ss_hot``, each ``--at vpa=0.9,1.2``, on the netlists named. The
-full ``signoff run`` on commit 2e9a7c4 gave the same figures for attempt 2 (attempts 3 and 4 in scratch copies of
-the project with only the change named). Attempts 5 and 6 are ``signoff sim signoff/trice.toml pa
---samples 0`` on the extracted cells, with the supply bond wires and the driver of commit 3d8f730
-(attempt 6 in the working tree with only the change named). They are lower than attempt 2 mostly
-because the bond wires cost 0.15 to 0.3 dB and the extracted switch had to be narrowed, see below.
+first was a scratch run of the pa deck of commit 0472ca5 with stand-ins for the detector and
+comparators, measured by ``benches/pa_post.py --no-curve``. Attempts 2 to 4 are ``signoff sim
+signoff/trice.toml curve --corner tt,ss_hot --at vpa=0.9,1.2 --samples 0``, attempt 2 on commit
+2e9a7c4 and attempts 3 and 4 on scratch copies of that commit with only the change named. The
+full ``signoff run`` on commit 2e9a7c4 gave the same figures for attempt 2. Attempts 5 and 6 are
+``signoff sim signoff/trice.toml pa --corner tt,ss_hot --at vpa=0.9,1.2 --samples 0`` on the
+extracted cells, attempt 5 on commit 4269419 and attempt 6 on a scratch copy of that commit with
+only the change named. They are lower than attempt 2 mostly because the bond wires cost 0.14 to
+0.36 dB (the table under the supply bond wires below) and the extracted switch had to be
+narrowed.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +48,7 @@ because the bond wires cost 0.15 to 0.3 dB and the extracted switch had to be na
      - -0.78 dBm, 9.8 %
      - not run
    * - 2. MIM from the swing above the knee, 11 mW at the drain (R 83.1 ohm), trap centred,
-       leaner driver (the netlists as committed)
+       leaner driver (the netlists of commit 2e9a7c4)
      - 4.65 dBm, 22.6 %
      - 6.56 dBm, 23.9 %
      - 1.88 dBm, 15.8 %
@@ -75,64 +77,68 @@ because the bond wires cost 0.15 to 0.3 dB and the extracted switch had to be na
      - 0.71 dBm, 12.5 %
      - 1.61 dBm, 11.8 %
 
-Analysis: driven by an ideal gate pulse at ss_hot (a scratch study), the PA of attempt 2 alone
-reaches 23.4 % at 0.9 V and 20.0 % at 1.2 V. Adding back only the switch gate's charging power
-at 1.62 V (about 1.65 mW) gives 17.8 % and 16.5 %, below the row before any driver loss. A
-further 1 dB of output power needs about 14 mW at the drain (R near 65 ohm), where R' nears 50
-ohm and the trap L-match can no longer hold HD2 5 dB inside its row. The product of the
-cascode's on-resistance and its drain charge is set by the kit and the charge check, and the
-switch carries 0.40 of the Class-E peak current at ss_hot whatever R is. We therefore hold
-``pout_0v9`` and ``efficiency`` at ss_hot as out of reach on the present form, with their best
-figures in ``signoff/pending``.
+Analysis: driven by an ideal gate pulse at ss_hot (a scratch copy of the pa deck on commit
+2e9a7c4), the PA of attempt 2 alone reaches 23.4 % at 0.9 V and 20.0 % at 1.2 V. Adding back
+only the switch gate's charging power at 1.62 V (about 1.65 mW) gives 17.8 % and 16.5 %, below
+the row before any driver loss. A further 1 dB of output power needs 13.9 mW at the drain, and
+``python3 model/size_network.py --p-drain-mw 13.9`` on commit d345394 stops there, because the
+resistance after the resonator has fallen to 50 ohm, where the L-match and the trap in its shunt
+arm vanish. The product of the cascode's on-resistance and its drain charge is set by the kit
+and the charge check, and the pair's current at ss and 85 C is 0.36 of the Class-E peak current
+at vpa 1.2 V in the sizing script's table (``python3 model/size_network.py`` on commit d345394),
+whatever R is. We therefore hold ``pout_0v9`` and ``efficiency`` at ss_hot as out of reach on
+the present form, with their best figures in ``signoff/pending``.
 
 Midpoint voltage
 ----------------
 
-In scratch runs of the pa deck at R 114 ohm, a 60 um nfet_01v8, sized where its conduction loss
-equals the driver's CV²f, gave 1.4 dBm at tt. Doubling it gave 3.4 dBm. The cause is the midpoint voltage, which subtracts from
-the cascode's gate drive while the cascode saturates. The script now also holds the nfet_01v8's
-on-resistance to half the cascode's.
+In scratch runs of the pa deck of commit 0472ca5 at R 114 ohm, a 60 um nfet_01v8, sized where
+its conduction loss equals the driver's CV²f, gave 1.4 dBm at tt. Doubling it gave 3.4 dBm. The
+cause is the midpoint voltage, which subtracts from the cascode's gate drive while the cascode
+saturates. The script now also holds the nfet_01v8's on-resistance to half the cascode's.
 
 Short drain pulse
 -----------------
 
 With the MIM shunt capacitor set to the required shunt capacitance less the switch's charge
-equivalent from 0 V, the drain's off-state pulse ended about 60 ps early and rang back to about 1
-V before turn-on. The charge equivalent counts the channel and midpoint charge spent below the
-knee (the midpoint voltage at the peak, 0.67 to 1.26 V), which the drain of a current-limited
-switch never gets back. 300 fF of MIM beyond that value raised the scratch figures at vpa 0.9 V
-from 3.63 to 4.07 dBm and 17.8 to 20.4 % at tt. The script now sizes the MIM on the
-energy-equivalent capacitance of the swing above the knee, measured with ngspice on the switch
-netlist, while the charge equivalent from 0 V stays the pass/fail check.
+equivalent from 0 V, the drain's off-state pulse ended early and rang back up before turn-on.
+The charge equivalent counts the channel and midpoint charge spent below the knee (the midpoint
+voltage at the peak, 0.79 to 1.42 V over the corners of ``python3 model/size_network.py`` on
+commit d345394), which the drain of a current-limited switch never gets back. In scratch runs of
+the pa deck of commit 0472ca5, 300 fF of MIM beyond that value raised the output power at tt and
+vpa 0.9 V from 3.63 to 4.07 dBm and the efficiency from 17.8 to 20.4 %. The script now sizes
+the MIM on the energy-equivalent capacitance of the swing above the knee, measured with ngspice
+on the switch netlist, while the charge equivalent from 0 V stays the pass/fail check.
 
 HD2 rule and the trap
 ---------------------
 
-With the trap's notch exactly on 2f0, the low MIM corner (-12 %) detuned it and failed the
-script's HD2 margin above about 10.5 mW at the drain. The notch is now centred between the MIM
-corners (L_t·C_t·(2ω)² = 1.04).
+With the trap's notch exactly on 2f0, the low MIM corner detuned it, and the script's HD2
+margin failed at the higher drain powers. The notch is now centred between the MIM corners
+(L_t·C_t·(2ω)² = 1.04).
 
 Scratch runs against signoff
 ----------------------------
 
-Scratch decks run without signoff's compatibility mode (ngbehavior=hsa) gave 0.15 dB less than
-signoff at ss_hot. The sizing script now starts ngspice with the same lines.
+Scratch decks of commit 2e9a7c4 run without signoff's compatibility mode (ngbehavior=hsa) gave
+0.15 dB less output power than signoff at ss_hot. The sizing script now starts ngspice with the
+same lines.
 
 Driver edges and duty cycle
 ---------------------------
 
 Driver figures come from a scratch bench of the two driver cells into a kit nfet_01v8 load
-(``signoff sim`` on a scratch configuration) and, for the second pass, from scratch copies of the
-pa deck. The first driver (last stage 16/36 um) gave 104/70 ps edges and 57 % duty cycle into 0.25 pF,
-because pfet_01v8 drives about 3.4 times less per um than nfet_01v8 here and the path to the
-gate's fall was slower at three of four stages. A larger last stage with a p to n ratio of 2.3
-to 2.9, and the four devices on the falling path 12 % over the taper, gave 50.0 %. Edges of
-40 ps at 10 to 90 % on both sides into 0.25 pF need about 7 mW, against a budget of 3.5 mW, so
-the fall (the switch's turn-off) was given 39 ps at 10 to 90 % and the rise 39 ps at 20 to 80 %.
-The driver then took 4.8 mW at tt.
+(``signoff sim`` on a scratch configuration of commit 0472ca5) and, for the second pass, from
+scratch copies of the pa deck on commit 2e9a7c4. The first driver (last stage 16/36 um) gave
+104/70 ps edges and 57 % duty cycle into 0.25 pF, because pfet_01v8 drives about 3.4 times less
+per um than nfet_01v8 here and the path to the gate's fall was slower at three of four stages. A
+larger last stage with a p to n ratio of 2.3 to 2.9, and the four devices on the falling path
+12 % over the taper, gave 50.0 %. Edges of 40 ps at 10 to 90 % on both sides into 0.25 pF need
+about 7 mW, against a budget of 3.5 mW, so the fall (the switch's turn-off) was given 39 ps at
+10 to 90 % and the rise 39 ps at 20 to 80 %. The driver then took 4.8 mW at tt.
 
 The second pass traded the rise (turn-on at zero voltage matters less) for power. A last stage
-of 36/32 um with a skewed taper gives a 113 ps rise, a 47 ps fall, 53 % duty at tt (57 % at
+of 36/32 um with a skewed taper gave a 113 ps rise, a 47 ps fall, 53 % duty at tt (57 % at
 ss_hot) and 3.6 mW. A 30 um last-stage pfet reached only 1.51 V at ss_hot with a 150 ps rise and
 gave -0.2 dBm. Skewing the NAND pull-up and first pull-down with 1.2 to 1.5 um devices made the
 low phase vanish, so the switch stayed on (16 mW from vpa, -50 dBm out). The skew is held to a p
@@ -152,8 +158,7 @@ The system bench stopped with "timestep too small" at the first clock edge after
 began (50 ns), with a maximum step of 5 ps, whenever the sequencer's outputs drove the
 sky130_fd_sc_hd buffers through dac_bridge. Without the buffers, or with a maximum step of 20
 ps, it ran. A bisection of the deck's options found that a charge tolerance of 1e-16 (the
-default is 1e-14) lets it through, so the system deck sets ``chgtol=1e-16``. The typical run then
-takes 6 minutes.
+default is 1e-14) lets it through, so the system deck set ``chgtol=1e-16`` until commit a80de16.
 
 Comparator input stage
 ----------------------
@@ -162,14 +167,14 @@ The planned comparator, a PMOS StrongARM with the threshold capacitor stacked on
 in simulation. An LVT PMOS pair large enough for the offset budget (about 40 um² a device) kicked
 det up by about 0.2 V and the floating reference by 0.35 V at the strobe and decided wrongly with
 9 mV of overdrive. A regular pfet_01v8 pair needs more than 1.1 V of gate drive at ss_cold. The
-comparator now has two matched 1.35 pF flying capacitors whose top plates are sampled to a
+comparator now has two matched 2 pF flying capacitors whose top plates are sampled to a
 common level of 0.56 vdd. The det capacitor's bottom plate is sampled to thr and the reference
 capacitor's to vss, and at stack both move onto det and det_ref. The NMOS StrongARM then sees
 common + det - thr against common + det_ref, decides near common + det_ref (about 1.0 V at
 ss_cold, in strong inversion), and both inputs share one charge-sharing gain.
 
 The figures in this section come from ``signoff sim signoff/trice.toml cmp`` (20 samples where
-a sigma is given) on scratch variants of the comparator, which are not kept.
+a sigma is given) on scratch variants of the comparator of commit 2e9a7c4, which are not kept.
 
 Further failures on the way, each with its fix:
 
@@ -191,11 +196,11 @@ Further failures on the way, each with its fix:
 Curve shorter than the test program
 -----------------------------------
 
-The first typical curve (``make curve``, vpa 0.45 to 1.8 V) runs from -1.47 to 7.98 dBm,
-because the current-limited switch gains little above 1.2 V. The planned high threshold at 11
-dBm lay outside it, and the curve reader refused it. The test program now puts thr_hi at the
-curve's 7.5 dBm level, above the highest output at 0.9 V (4.89 dBm at ff_hot) plus the
-detector's 2 dB.
+The first typical curve (``make curve`` on commit 4172ece, vpa 0.45 to 1.8 V) runs from -1.47 to
+7.98 dBm, because the current-limited switch gains little above 1.2 V. The planned high
+threshold at 11 dBm lay outside it, and the curve reader refused it. The test program now puts
+thr_hi at the curve's 7.5 dBm level, above the highest output at 0.9 V (4.89 dBm at ff_hot in the
+full ``signoff run`` on commit 2e9a7c4) plus the detector's 2 dB.
 
 Measurement slips in the benches
 --------------------------------
@@ -211,22 +216,26 @@ Measurement slips in the benches
 - With the pa deck at a 4 ps step, one ff_hot sample placed the enable's fall 60.00 ns after its
   rise, on the end of the settling window, and the post script refused the record. The enable
   now stays high for 60.9 ns.
-- The trap fault first produced no catch, because its detector difference (2.7 mV) lay off the
+- The trap fault first produced no catch, because its detector difference lay far below the
   typical curve and the post script stopped with no figure at all. It now prints the output
   figures and leaves out only the detector ones, which then report no value.
 
 Supply bond wires and decoupling
----------------------------
+--------------------------------
 
-With vdd and vpa fed through 1 nH and 0.1 ohm, the PA lost almost 1 dB at typical. The vpa
+With vdd and vpa fed through 1 nH and 0.1 ohm, the PA lost 0.9 to 1.2 dB at typical. The vpa
 decoupling sat behind its 9.7 ohm damping resistor, so the feed coil's RF current had no low
-path to ground and vpa rippled by 275 mV peak to peak. On vdd the cascode bypass (6.6 pF)
-resonated with the bond wire near 2 GHz, just under the clock. The fix puts six MIMs (10.7 pF)
-directly on vpa, adds a damped bank of twice that behind 1.86 ohm, and gives vdd a damped
-19.8 pF bank behind 2.05 ohm in trice_drv. Each damping resistor is a third of the bond wire's
-impedance against all its decoupling. The figures are ``signoff sim signoff/trice.toml pa
---corner tt,ss_hot --at vpa=0.9,1.2 --samples 0`` on the schematic, before the driver and
-switch changes below.
+path to ground and vpa rippled by 278 mV peak to peak at tt and 0.9 V. On vdd the cascode bypass
+(6.6 pF) resonated with the bond wire near 2 GHz, just under the clock. The fix puts six MIMs
+(10.7 pF) directly on vpa, adds a damped bank of twice that behind 1.86 ohm, and gives vdd a
+damped 19.8 pF bank behind 2.05 ohm in trice_drv. Each damping resistor is a third of the bond
+wire's impedance against all its decoupling.
+
+The figures are ``signoff sim signoff/trice.toml pa --corner tt,ss_hot --at vpa=0.9,1.2
+--samples 0`` on the schematic of commit 59cc6d3, before the driver and switch changes below.
+The first two rows are scratch copies of that commit with the vpa decoupling of commit 9c4a8fc
+and no vdd bank, the first also with ideal sources in place of the bond wires. The ripple is a
+``meas tran pp v(vpa)`` from 40 to 60 ns added to the second row's deck.
 
 .. list-table::
    :header-rows: 1
@@ -236,27 +245,30 @@ switch changes below.
      - tt 1.2 V
      - ss_hot 0.9 V
      - ss_hot 1.2 V
-   * - Ideal sources (as before)
-     - 4.65 dBm, 22.6 %
-     - 6.56 dBm, 23.9 %
-     - 1.88 dBm, 15.8 %
-     - 2.90 dBm, 14.7 %
+   * - Ideal sources, old decoupling
+     - 4.63 dBm, 22.5 %
+     - 6.57 dBm, 24.1 %
+     - 1.87 dBm, 15.8 %
+     - 2.92 dBm, 14.9 %
    * - Bond wires, old decoupling
-     - 3.74 dBm, 16.3 %
-     - 5.35 dBm, 16.6 %
-     - 0.71 dBm, 11.1 %
+     - 3.71 dBm, 16.1 %
+     - 5.34 dBm, 16.6 %
+     - 0.70 dBm, 11.1 %
      - 1.59 dBm, 10.1 %
    * - Bond wires, direct and damped decoupling (committed)
-     - 4.50 dBm, 21.3 %
-     - 6.35 dBm, 22.2 %
-     - 1.60 dBm, 14.4 %
-     - 2.55 dBm, 13.3 %
+     - 4.49 dBm, 21.2 %
+     - 6.36 dBm, 22.4 %
+     - 1.60 dBm, 14.5 %
+     - 2.56 dBm, 13.4 %
 
-Scratch variants at tt and 0.9 V: vdd damping alone gave 3.89 dBm. With the direct vpa bank, a
-damped bank of 12 MIMs behind 2.0 ohm gave 4.48 dBm, 18 behind 2.0 ohm 4.49 dBm, 24 behind 1.0
-ohm 4.56 dBm, and 12 behind 4.8 ohm 4.33 dBm. The clock-parked-high bench with the bond wires gives
-a drain peak of 3.6 V at ff_hot, far below the 8 to 10 V first estimated, because the driver
-turns the switch off over about 50 ps and the resonator and match damp the coil's dump.
+Scratch copies of commit 59cc6d3 tried other banks (``signoff sim signoff/trice.toml pa --corner
+tt --at vpa=0.9 --samples 0``). The vdd damping alone, with the old vpa decoupling, gave
+3.87 dBm. With the direct vpa bank, a damped bank of 12 MIMs behind 2.0 ohm gave 4.48 dBm, 18
+behind 2.0 ohm 4.48 dBm, 24 behind 1.0 ohm 4.55 dBm, and 12 behind 4.8 ohm 4.34 dBm. The
+clock-parked-high bench with the bond wires gives a drain peak of 3.53 V at ff_hot and vpa 1.2 V
+on the schematic of the same commit (``signoff sim signoff/trice.toml park_high --corner ff_hot
+--samples 0``), far below the 8 to 10 V first estimated, because the driver turns the switch off
+gradually and the resonator and match damp the coil's dump.
 
 Driver gate short of the rail at ss_cold
 ----------------------------------------
@@ -267,36 +279,48 @@ never reached 10 % of vdd, so the fall time had no value. The minimum-size NAND 
 slowly at -40 C, pre rose late, and its high pulse was too short to reach vdd. A wider xn1
 (2.2 um) fixed it but cut the duty cycle at tt from 52.6 to 49.7 %, and a wider xp1 to restore
 the duty brought the stall back. A NAND of 2.5 um devices with xn1 at 1.8 um fixes it with 50.8 %
-duty at tt, 54.0 % at ss_hot and 58.1 % at ss_cold, and a fall of 59.9 ps at ss_cold
-(``signoff sim signoff/trice_drvout.toml trice_drvout``, extracted cell). On the schematic pa
-bench this cost 0.14 dB at tt and 0.15 dB at ss_hot against the first driver.
+duty at tt, 54.0 % at ss_hot and 58.1 % at ss_cold, and a fall of 59.9 ps at ss_cold. These
+figures are ``signoff sim signoff/trice_drvout.toml trice_drvout --corner tt,ss_hot,ss_cold`` on
+commit 59cc6d3 and on scratch copies of it with the driver changes named, the last with the
+driver of commit 3d8f730. On the schematic pa bench (``signoff sim signoff/trice.toml pa
+--corner tt,ss_hot --at vpa=0.9 --samples 0`` on the same two netlists) the new NAND cost
+0.14 dB at tt and 0.16 dB at ss_hot against the first driver. Loaded by the narrower switch's
+164 um nfet_01v8, the drvout bench gives 51.2, 54.6 and 58.9 % duty and a fall of 56.2 ps at
+ss_cold on commits 3d8f730, f2a7c6a and a80de16.
 
 Switch from its extracted netlist
 ---------------------------------
 
-The first drawn switch (cascode 440 um, nfet_01v8 184 um) gave 581.9 fF of drain charge at
-ff_hot and vpa 0.9 V, against 507.6 fF on its schematic and the 536 fF allowance. Most of the
-74 fF is coupling from the drain strips to the mid strap (46 fF) and to the cascode gate bar
-(22 fF). Keeping metal 1 over each strip's whole length costs about 25 fF against metal 1 at
-the strip ends only, which would add about 2 ohm of li in series. The capacitance-only
-extraction would not see that resistance, so the full strips were kept. The sizing script now
-reads the extracted netlist (``make extract``), and sized the cascode to 400 um, the nfet_01v8
-to 164 um, the bypass to four 27.39 um MIMs and the shunt MIM to 271 fF. The drain-charge row
-then reads 528.2 fF at ff_hot and 0.9 V. The narrower switch costs about 0.65 dB at ss_cold,
-where the rows ``pout_0v9`` (2.80 dBm) and ``efficiency`` at 1.2 V (16.3 %) are now missed. On
-the schematic with the same sizes ss_cold gives 2.80 dBm too, so the extracted wiring itself
-costs almost nothing once the sizes follow it. Attempt 6 in the table above was the one
-recorded attempt to win it back and gained 0.05 dB at ss_cold.
+The first drawn switch (cascode 440 um, nfet_01v8 184 um, the sizes of commit 59cc6d3) exceeded
+the 536 fF drain-charge allowance at ff_hot and vpa 0.9 V, while its schematic met it. Most of
+the excess is coupling from the drain strips to the mid strap and to the cascode gate bar. Metal
+1 at the strip ends only would lower it, but would leave li in series along each strip, which
+the capacitance-only extraction would not see, so the full strips were kept. The sizing script
+now reads the extracted netlist (``make extract``), and sized the cascode to 400 um, the
+nfet_01v8 to 164 um, the bypass to four 27.39 um MIMs and the shunt MIM to 271 fF. The
+drain-charge row then reads 528.2 fF at ff_hot and 0.9 V (``signoff sim signoff/trice_sw.toml
+trice_sw --corner ff_hot --at vpa=0.9,1.2`` on commit a80de16).
+
+In the CI run of commit a982354 the rows ``pout_0v9`` (2.80 dBm) and ``efficiency`` at 1.2 V
+(16.26 %) are missed at ss_cold. On the schematic, ``signoff sim signoff/trice.toml pa --corner
+ss_cold --at vpa=0.9 --samples 0`` gives 3.42 dBm with the first switch (a scratch copy of
+commit 59cc6d3 with the driver of commit 3d8f730) and 2.80 dBm with the new sizes (a scratch
+copy of commit f2a7c6a without the drawn cells' layout keys). The narrower switch therefore
+costs 0.63 dB at ss_cold, and the extracted wiring itself costs almost nothing once the sizes
+follow it. Attempt 6 in the table above was the one recorded attempt to win it back and gained
+0.05 dB at ss_cold in its scratch copy of commit 4269419.
 
 Run time of the extracted pa deck
 ---------------------------------
 
-One extracted pa run at ss_hot took 51 s, because Magic writes the switch as 162 finger
-devices. The models configuration now simulates the same netlist with its parallel fingers
-merged into the schematic's two devices (``tools/merge_fingers.py``, 28 s, 0.03 dB more output
-power at ss_hot). The pa deck's largest step was 2 ps. In scratch copies of the deck at tt and 0.9 V, 3 and 4 ps moved the figures
-by at most 0.01 dB and 0.1 dB of HD2, and a run took 24 and 19 s against 34 s, so the deck now
-uses 4 ps.
+One extracted pa run at ss_hot (``signoff sim signoff/trice.toml pa --corner ss_hot --at
+vpa=0.9 --samples 0``) took 51 s on commit 3d8f730, because Magic writes the switch as 162
+finger devices. From commit 4269419 the models configuration simulates the same netlist with its
+parallel fingers merged into the schematic's two devices (``tools/merge_fingers.py``), and the
+same run took 28 s and gave 0.03 dB more output power. The pa deck's largest step went from 2 to
+4 ps in commit 59cc6d3. The same command at tt on that commit, and on scratch copies of it at 2
+and 3 ps, showed that 3 and 4 ps moved the output power by at most 0.002 dB, the efficiency by
+0.004 points and HD2 by 0.07 dB, while a run took 32 and 25 s against 47 s.
 
 Layout first cuts
 -----------------
@@ -308,26 +332,32 @@ Layout first cuts
 - The first planted layout fault joined its metal 1 plate under the cascode gate bar and
   shorted d to vdd, so LVS caught it instead of the drain-charge row. The plate now starts past
   the tap ring.
-- The extracted detector difference is about 7 % below the schematic at every corner. Almost all
-  of it is about 12 fF on the tap node, mostly xctap's bottom plate and the tap route. The
-  detector's band row is set around the schematic and still holds (242.8 mV at ff_hot against a
-  floor of 235.4 mV).
+- The extracted detector difference is 6 to 7 % below the schematic at every corner
+  (``signoff sim signoff/trice_det.toml trice_det --corner tt,ss_cold,ss_hot,ff_hot`` on commit
+  f2a7c6a, and on a copy of that configuration without its layout key). Almost all of it is
+  capacitance on the tap node, mostly xctap's bottom plate and the tap route. The detector's band
+  row is set around the schematic and still holds (242.8 mV at ff_hot against a floor of
+  235.4 mV).
 
 Test thresholds after extraction
 --------------------------------
 
-The typical curve made from the extracted cells (``make curve``) spans -2.0 to 6.6 dBm, and the
-PA gives 0.66 dBm at ss_hot and 4.21 dBm at ff_hot at 0.9 V. The thr_hi level of 7.5 dBm lay
-outside the curve, and the thr_lo level of 1 dBm lay above the ss_hot part. The test program now
-puts thr_lo at -1 dBm, between the weakest good part and a detuned one (-2.0 dBm at typical), and
-thr_hi at 6.4 dBm, above the strongest part at 0.9 V plus its detector error.
+The typical curve made from the extracted cells (``make curve`` on commit 95320b0) spans -2.0 to
+6.6 dBm, and the PA gives 0.66 dBm at ss_hot and 4.21 dBm at ff_hot at 0.9 V (the CI run of
+commit a982354). The thr_hi level of 7.5 dBm lay outside the curve, and the thr_lo level of 1 dBm
+lay above the ss_hot part. The test program now puts thr_lo at -1 dBm, between the weakest good
+part and a detuned one, and thr_hi at 6.4 dBm, above the strongest part at 0.9 V plus its
+detector error. The detuned part gives -1.98 dBm at typical (``signoff sim signoff/trice.toml
+system_detuned --corner tt --samples 0`` on commit a80de16).
 
 Planted circuit fault
 ---------------------
 
 The trap fault was first aimed at ``pout_0v9``, which already fails at ss_hot and so cannot turn
-from passing to failing. It is aimed at ``hd2``, which the faulted trap moves from -37.1 to
--10.9 dBc at typical and 0.9 V (a scratch copy of the pa deck on the schematic).
+from passing to failing. It is aimed at ``hd2``, which the faulted trap moves from -36.4 to
+-10.4 dBc at typical and 0.9 V (``signoff sim signoff/trice.toml pa --corner tt --at vpa=0.9
+--samples 0`` on the schematic, in a copy of commit f2a7c6a without the drawn cells' layout keys
+and in the same copy with the fault's patch).
 
 Crossings
 ---------
@@ -349,9 +379,11 @@ Comparator offset at ss_cold
 With cmp_offset run at every corner and the two rows at the thresholds' levels added, the CI run
 on commit daf9a0a gave 3 sigma bands of -2.7 to +10.4 mV near zero, +1.6 to +15.2 mV near
 -1 dBm and +0.3 to +13.0 mV near 6.4 dBm at ss_cold, 20 samples each. The sigma was about
-2.2 mV, and the nominal offsets were +4.2, +9.1 and +7.2 mV.
+2.2 mV. Without mismatch (``signoff sim signoff/trice.toml cmp --corner ss_cold --samples 0`` on
+the same commit) the offsets are +4.2, +9.1 and +7.2 mV.
 
-Scratch copies of the cmp deck at ss_cold, without mismatch, found the cause inside trice_cmp:
+Scratch copies of the cmp deck of commit daf9a0a at ss_cold, without mismatch, found the cause
+inside trice_cmp:
 
 - With det and det_ref from ideal sources and the second comparator removed, the offset near
   zero stayed at 4.2 mV, so the detector was not the cause.
@@ -363,18 +395,21 @@ Scratch copies of the cmp deck at ss_cold, without mismatch, found the cause ins
 - At the threshold levels, the 2 pF flying capacitors did not fully reset through the
   top-plate switches in the 14 ns that the level searches sample after their clearing strobe.
 
-Attempts, nominal offsets near zero, near -1 dBm and near 6.4 dBm:
+Attempts, with the nominal offsets near zero, near -1 dBm and near 6.4 dBm from ``signoff sim
+signoff/trice.toml cmp --samples 0`` (attempt 1 on a scratch copy of commit daf9a0a, attempt 2 on
+commit d494011):
 
 1. Common raised from 0.56 to 0.65 vdd and the top-plate switches doubled. ss_cold went to
    -0.8, +0.3 and +1.4 mV, but ff_hot moved to +4.5, +5.8 and +6.6 mV, because the top switches'
    injection divides differently on the det side, which sees the thr pin's 1 kohm. Rejected.
 2. Kept. Neutralization capacitors from 12 to 24 fF, so that the gates stay high enough through
    the decision, and the top-plate switches doubled (nfet 8 um, pfet 16 um). Nominal offsets
-   -0.8, +1.4 and +1.8 mV at ss_cold and within 2 mV at every corner. Decision time improved at
-   every corner (1.00 ns at ss_cold). The offset after a "det high" decision is -1.2 mV against
-   -0.7 mV after "det low". With 20 samples the 3 sigma bands were -7.7 to +5.1, -4.9 to +7.7
-   and -5.8 to +7.7 mV at ss_cold, and -7.5 to +5.6, -6.7 to +6.2 and -5.9 to +6.4 mV at tt
-   (``signoff sim`` of the cmp bench). The system bench at tt gave no window error. In the CI
+   -0.8, +1.4 and +1.7 mV at ss_cold and within 2 mV at every corner. Decision time improved at
+   every corner (1.00 ns at ss_cold). In a scratch copy of the commit, the offset after a "det
+   high" decision is -1.2 mV against -0.7 mV after "det low". With 20 samples the 3 sigma bands
+   were -7.7 to +5.1, -4.9 to +7.7 and -5.8 to +7.7 mV at ss_cold, and -7.5 to +5.6, -6.7 to
+   +6.2 and -5.9 to +6.4 mV at tt (``signoff sim signoff/trice.toml cmp --corner ss_cold,tt`` on
+   commit d494011). The system bench at tt gave no window error. In the CI
    run of commit a982354 the widest bands over the four corners reached -7.9 mV (ss_hot), +7.9
    and +8.3 mV (ff_hot).
 
@@ -389,9 +424,9 @@ Behavioural model against the transistors
 
 The first model took the pair as one DC table I(vg, vd) with the drain charge of a gate-low
 ramp, and a stiff vpa at the feed coil. Its bench (``signoff sim signoff/trice.toml model``,
-extracted switch, vpa 1.2 V) read 6.26 dBm at tt against 5.53 dBm on the pa deck, and
-2.56 against 1.53 dBm at ss_hot. Two scratch copies of the pa deck at tt and 1.2 V found the
-causes:
+extracted switch, vpa 1.2 V, on the working tree before commit 0a1655f) read 6.26 dBm at tt
+against 5.53 dBm on the pa deck, and 2.56 against 1.53 dBm at ss_hot. Two scratch copies of the
+pa deck of commit 0a1655f at tt and 1.2 V found the causes:
 
 - An ideal vpa source in place of the package bond wire gave 5.80 dBm. The feed coil's RF
   current returns through trice_net's two vpa banks and the bond wire, which the model did
@@ -408,9 +443,10 @@ causes:
   100 MHz with the drain at 2 V.
 
 With both, the bench gave errors of 0.002 to 0.211 dB over the four corners at vpa 0.9 and
-1.2 V in the CI run of commit a982354, the largest at tt and 1.2 V, where the model now reads 0.21 dB low. The one-dimensional
-midpoint charge leaves about 36 fF of gate-to-midpoint and 47 fF of drain-to-midpoint coupling
-out, which a scratch check of the midpoint equation on the transistor trajectory showed.
+1.2 V in the CI run of commit a982354, the largest at tt and 1.2 V, where the model now reads
+0.21 dB low. The one-dimensional midpoint charge leaves about 36 fF of gate-to-midpoint and
+47 fF of drain-to-midpoint coupling out, which a scratch check of the midpoint equation on the
+transistor trajectory of commit 0a1655f showed.
 
 A one-way cascode table in the model's tests
 --------------------------------------------
@@ -425,4 +461,5 @@ pa_en in the sequencer's constraints
 
 pa_en is a static tester level that passes to pa_on through one gate. A first SDC gave that
 path a 5 ns ``set_max_delay``, and OpenSTA subtracted pa_on's output delay from it, so the path
-showed -2.97 ns of slack while it takes 0.97 ns. The SDC now declares pa_en a false path.
+showed -2.97 ns of slack while it takes 0.97 ns (``signoff sim signoff/trice.toml seq_flow`` on
+the working tree before commit 72315b4). The SDC now declares pa_en a false path.

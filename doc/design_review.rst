@@ -4,8 +4,10 @@ Design review of the architecture
 The plan was read against the specification by reviewers who had no part in it, working by
 hand calculation from the kit's model parameters and the ideal Class-E waveform. A second
 reading added cases 20 to 23. Each finding below is either fixed in the plan or explained, and
-names the test or run that covers it. "Pending" in the last column means that the run exists but
-its row is not met yet and stands in ``signoff/pending``.
+names the test or run that covers it. Figures in the failing cases are the reviewers' hand
+estimates. A measured figure in the other columns names the run that made it. "Pending" in the
+last column means that the run exists but its row is not met yet and stands in
+``signoff/pending``.
 
 Serious
 -------
@@ -61,8 +63,9 @@ Serious
      - The typical curve over vpa 0.7 to 1.4 V spans 6 dB, and cmp_hi is never 1, so a stuck
        cmp_hi passes
      - Curve over vpa 0.45 to 1.8 V, a reader that fails outside it, and a third system
-       sequence with both thresholds below the PA's level. The curve from the extracted cells reaches only 6.6 dBm,
-       so thr_hi sits at 6.4 dBm rather than 11 dBm
+       sequence with both thresholds below the PA's level. The curve from the extracted cells
+       (``make curve`` on commit 95320b0) reaches only 6.6 dBm, so thr_hi sits at 6.4 dBm rather
+       than 11 dBm
      - Tests of the curve reader; the three sequences of the system bench
    * - 8
      - Crossings outside CI missed fast and hot at low supply
@@ -94,8 +97,8 @@ Minor
        when the enable falls
      - The RF clock parks low, and the datasheet says so
      - Rows ``park_drain`` (10.5 V) and ``park_mid`` (1.9 V) of the park_high bench, every
-       corner at vpa 1.2 V. The schematic gave 3.6 V at ff_hot, because the driver turns the
-       switch off gradually and the network damps the coil's dump
+       corner at vpa 1.2 V. The CI run of commit a982354 gave 3.35 V at ff_hot, because the
+       driver turns the switch off gradually and the network damps the coil's dump
    * - 12
      - Peaks taken only in the settled window miss the first cycle and the enable's fall
      - vds_peak_v is taken over the whole run
@@ -151,12 +154,12 @@ Second reading
      - At ss and 1.62 V the cascode saturates far below the Class-E peak current of
        3.6·Veff/R, and width cannot cure it because the charge limit and the current need both
        scale with 1/R
-     - Held. Simulation confirms it (0.40 of the peak current at ss_hot in the sizing
-       script's table). The cascode uses the
-       whole charge allowance, the nfet_01v8 is sized wider than the loss balance, and the MIM
-       is sized on the swing above the knee. ss_hot still misses 3 dBm and 18 %, and four
-       recorded attempts with an analysis in the design notes hold the two rows out of reach on
-       this form. The script prints the current ratio at ss and both temperatures
+     - Held. Simulation confirms it (0.36 at ss and 85 C in the sizing script's table,
+       ``python3 model/size_network.py`` on commit d345394). The cascode uses the whole charge
+       allowance, the nfet_01v8 is sized wider than the loss balance, and the MIM is sized on
+       the swing above the knee. ss_hot still misses 3 dBm and 18 %, and the recorded attempts
+       with an analysis in the design notes hold the two rows out of reach on this form. The
+       script prints the current ratio at ss and both temperatures
      - Rows ``pout_0v9`` and ``efficiency`` at ss_hot (pending with their best figures)
    * - 21
      - With pa_en high done never rose, and a start held until done restarted the test and
@@ -168,8 +171,9 @@ Second reading
    * - 22
      - Fixed thresholds at vpa 1.2 V pass a PA that loses 6 dB in a detuned network
      - Fixed. The test program runs the PA from 0.9 V, with thr_lo and thr_hi at the typical
-       curve's -1 dBm and 6.4 dBm levels (the curve from the extracted cells spans -2.0 to
-       6.6 dBm). A bench with a detuned network, 2.9 pF across the drain, must read below
+       curve's -1 dBm and 6.4 dBm levels (the curve from the extracted cells, ``make curve`` on
+       commit 95320b0, spans -2.0 to 6.6 dBm). A bench with a detuned network, 2.9 pF across
+       the drain, must read below
      - Row ``function_detuned`` (bench ``system_detuned``, every corner); the test that holds
        both decks' thresholds to the curve
    * - 23
@@ -209,7 +213,8 @@ One reviewer read the revised plan with the built netlists and benches, by hand 
      - The model takes the pair's I(Vg, Vd) table, the driver's gate waveform and the drain's
        C(V) from block runs at the corner
      - ``model_agreement`` at every corner and vpa 0.9 and 1.2 V. The pair table alone still
-       read 0.7 dB high at tt and 1.0 dB at ss_hot, so the model also carries the switch's
+       read 0.7 dB high at tt and 1.0 dB at ss_hot at vpa 1.2 V (the model bench on the
+       working tree before commit 0a1655f), so the model also carries the switch's
        midpoint as a node and the PA supply's bond wire and decoupling (see the design notes)
    * - 26
      - The model-moving fault has no item that can fail, because the model tracks the faulted
@@ -223,16 +228,20 @@ One reviewer read the revised plan with the built netlists and benches, by hand 
      - ``logic_bench`` and the fault ``strobe_one_cycle_early``
    * - 28
      - The reset test fails on the sequencer as built, because pa_on follows pa_en
-     - The reset test holds pa_en at a known level and leaves the other inputs unknown
+     - The reset test holds pa_en at a known level and leaves the other inputs unknown.
+       Finding 34 changed it to apply x to start and the comparator inputs only while rst_n is
+       low, and random known levels after release
      - ``logic_reset``, at both levels of pa_en
    * - 29
      - CI on a 2-core machine has little headroom once every pa run moves onto extracted
        netlists
-     - An extracted pa run at ss_hot took 51 s with Magic's 162 finger devices. The models
-       configuration now simulates the same netlist with its parallel fingers merged (28 s),
-       and the pa deck's largest step went from 2 to 4 ps, which moved the output power by
-       0.001 dB, the efficiency by 0.003 points and HD2 by 0.08 dB at typical
-     - CI's measured core-minutes in the closing note of each landing
+     - An extracted pa run at ss_hot took 51 s on commit 3d8f730 with Magic's 162 finger
+       devices. The models configuration now simulates the same netlist with its parallel
+       fingers merged (28 s on commit 4269419). The pa deck's largest step went from 2 to 4 ps,
+       which moved the output power by 0.002 dB, the efficiency by 0.004 points and HD2 by
+       0.07 dB at tt and vpa 0.9 V (the pa deck of commit 59cc6d3 against a scratch copy at
+       2 ps, see the design notes)
+     - The table of core-minutes by bench in the design notes
    * - 30
      - Drawing both cells drops the 20 fF gate route between trice_drvout and trice_sw from
        every netlist
