@@ -11,7 +11,7 @@ TRICE output stage, detector and both comparators through one enable burst
 .param thr_lo_dbm=-1
 .param thr_hi_dbm=6.4
 .param thr_lo_v=0.0635
-.param thr_hi_v=0.2133
+.param thr_hi_v=0.2137
 
 * SUPPLIES AND PACKAGE BOND WIRES
 vvdd vdd_s 0 {vdd}

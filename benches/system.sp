@@ -11,7 +11,7 @@ TRICE whole circuit with the test-mode sequencer, three test sequences
 .param thr_hi_dbm=6.4
 
 .param thr_lo_v=0.0635
-.param thr_hi_v=0.2133
+.param thr_hi_v=0.2137
 .param trf=408.163p
 
 * SUPPLIES AND PACKAGE BOND WIRES

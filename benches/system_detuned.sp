@@ -8,7 +8,7 @@ TRICE test mode on a part whose output network is detuned, one test sequence
 .param thr_lo_dbm=-1
 .param thr_hi_dbm=6.4
 .param thr_lo_v=0.0635
-.param thr_hi_v=0.2133
+.param thr_hi_v=0.2137
 .param trf=408.163p
 
 * DETUNED PART

@@ -160,6 +160,13 @@ sky130_fd_sc_hd buffers through dac_bridge. Without the buffers, or with a maxim
 ps, it ran. A bisection of the deck's options found that a charge tolerance of 1e-16 (the
 default is 1e-14) lets it through, so the system deck set ``chgtol=1e-16`` until commit a80de16.
 
+With KLU and an 8 ps step the deck no longer stalls without it. ``signoff sim signoff/trice.toml
+system --corner tt,ss_cold,ss_hot,ff_hot`` on commit a80de16 gave no window error at any corner,
+and ``system_detuned`` likewise. A scratch copy of the tt run of the working tree before that
+commit took 117 s of CPU without the tighter tolerance against 237 s with it, over 78,286
+against 138,511 time points, with the same window bits. The tighter tolerance had been setting
+the step everywhere, not only at the clock edges.
+
 Comparator input stage
 ----------------------
 
@@ -321,6 +328,23 @@ same run took 28 s and gave 0.03 dB more output power. The pa deck's largest ste
 4 ps in commit 59cc6d3. The same command at tt on that commit, and on scratch copies of it at 2
 and 3 ps, showed that 3 and 4 ps moved the output power by at most 0.002 dB, the efficiency by
 0.004 points and HD2 by 0.07 dB, while a run took 32 and 25 s against 47 s.
+
+Most of a pa run is spent in the two comparators, which hold 142 of the core's 174 transistors:
+a scratch copy of the ss_hot run of ``signoff sim signoff/trice.toml pa --corner ss_hot --at
+vpa=0.9 --samples 0`` on commit cd2c904 took 25.1 s of CPU, and 4.2 s with the comparators
+taken out, over the same 61,786 Newton iterations. They are the detector's load and stay. In
+scratch copies of the same run, KLU in place of Sparse 1.3 gave identical figures in 21.0 s, so
+the models configuration sets ``klu``. Commit 2d2c81c then cut what no figure reads:
+
+- The burst ends 1 ns after the strobe (51 ns after enable) and the run 55 ns after it starts,
+  because the detector is read over the period before the strobe and the settling check ends
+  there. The switch's peak falls in the first period after enable, not at turn-off.
+- The enable rises 7 RF periods earlier, at the same clock phase.
+- The largest step is 8 ps. On a scratch copy of the tt run at 0.9 V of that commit, 8 ps against
+  4 ps moved the output power by 0.003 dB (3.875 against 3.878 dBm), the efficiency by 0.001
+  points, HD2 by 0.27 dB (-37.19 against -37.46 dBc), the switch peak by 2.5 mV and the
+  detector difference by 0.17 mV, and took 15.5 s of CPU against 23.6 s. Most steps are set by
+  the clock edges, so the step limit governs only the flat parts of the period.
 
 Layout first cuts
 -----------------

@@ -12,7 +12,7 @@ xnb nand_tail en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0
 * past half a period, which raises the output power at the slow corners.
 xp1 buf nand vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper 2.8 to inv2, p to n 2.8
 xn1 buf nand vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ its fall sets the rise of pre, which at ss_cold must still reach vdd inside the clock's high half
-xp2 out buf vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ taper 3.5 to trice_drvout, rise of out starts the switch turn-off
+xp2 out buf vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=0.15 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ taper 3.5 to trice_drvout, rise of out starts the switch turn-off, 14.4 um for a gate fall inside 70 ps at ss_cold
 xn2 out buf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper 3.5 to trice_drvout
 
 * VDD DECOUPLING

@@ -52,7 +52,9 @@ def pair_result(pair):
 
 @pytest.fixture(scope="module")
 def curve():
-    return DetectorCurve.load()
+    # A test curve of its own, wider than the typical curve, so renewing the product's curve
+    # moves no known answer here.
+    return DetectorCurve.load(Path(__file__).resolve().parent / "cases" / "detector_curve_linear.csv")
 
 
 # IDEAL CLASS-E
@@ -519,7 +521,9 @@ def test_amplitude_outside_the_transfer_is_reported(curve):
     assert "outside the detector transfer" in reading.note
 
 
-def test_typical_detector_figures(typical, typical_result, curve):
+def test_typical_detector_figures(typical, typical_result):
+    # The model reads its detector through the product's typical curve.
+    curve = DetectorCurve.load()
     figures = typical_result.figures()
     assert figures["det_on_curve"] == 1
     # The made-up record's ripple is 1.5 mV below and 2.5 mV above its mean, so the greatest
