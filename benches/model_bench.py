@@ -122,8 +122,9 @@ def deck_lines(text):
 
 
 def param_lines(text):
+    # .csparam lines too, because the pa bench chooses its time step with one
     return [line for line in logical_lines("\n".join(text.splitlines()[1:]))
-            if line.split()[0].lower() == ".param"]
+            if line.split()[0].lower() in (".param", ".csparam")]
 
 
 def element(lines, name):
@@ -768,11 +769,11 @@ def detector_in_part(runs, out_values, deck_text, core):
     lines = param_lines(deck_text) + ["vvdd vdd 0 {vdd}", f"venable enable 0 {{{start}}}"] + control
     lines += drive_lines(drive_terms(out_values), "rf_out", start) + instances
     body = "\n".join(lines) + f"""
-.tran {step} {{{start}+{pa_post.DETECTOR_READ + READ_MARGIN_NS * 1e-9:.6e}}} 0 {largest}
+.csparam stop_time={{{start}+{pa_post.DETECTOR_READ + READ_MARGIN_NS * 1e-9:.6e}}}
 .control
 set num_threads=1
 save v(det) v(det_ref) v(enable)
-run
+tran {step} $&stop_time 0 {largest}
 let det = v(det)
 let det_ref = v(det_ref)
 let enable = v(enable)

@@ -2,7 +2,7 @@ TRICE output stage, detector and both comparators through one enable burst
 .include $ROOT/spice/trice_core.spice
 
 .param trf=408.163p
-.param t_en={1n+2.8*trf} $ 0.8 of a period after a clock edge
+.param t_en={0.1n+0.8*trf} $ 0.8 of a period after the first clock edge
 .param en_delay=0 $ moves the enable edge against the clock phase
 
 * TEST PROGRAM THRESHOLDS
@@ -23,7 +23,7 @@ rvpa vpa_l vpa 0.1
 
 * RF CLOCK AND ENABLE
 * The clock runs throughout and rests low between pulses, so the switch is off whenever pa_on is low.
-vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf})
+vrf rf_s 0 pulse(0 {vdd} 0.1n 40p 40p {trf/2-40p} {trf})
 rrf rf_s rf_in 50
 ven en_s 0 pwl(0 0 {t_en+en_delay} 0 {t_en+0.1n+en_delay} {vdd} {t_en+51n+en_delay} {vdd}
 + {t_en+51.1n+en_delay} 0)
@@ -48,10 +48,15 @@ rthrhi thr_hi_s thr_hi 1k
 x1 rf_in pa_on thr_lo thr_hi stack strobe rf_out det det_ref cmp_lo cmp_hi vpa vdd 0 trice_core
 rant rf_out 0 50
 
+* TIME STEP
+* The mismatch samples feed only the detector rows, whose figures an 8 ps step moves by under
+* 1 mV. The nominal runs give every other row, and HD2 needs the finer step.
+.csparam step_max={MC_MM_SWITCH > 0 ? 8e-12 : 5e-12}
+
 .control
 set num_threads=1
 save v(pa_on) v(rf_out) v(x1.xsw.mid) v(x1.d) v(x1.g) v(vpa_s) v(vdd_s) v(vdd) v(det) v(det_ref) i(vvpa) i(vvdd)
-tran 8p 55n 0 8p
+tran $&step_max 53n 0 $&step_max
 let pa_on = v(pa_on)
 let rf_out = v(rf_out)
 let mid = v(x1.xsw.mid)

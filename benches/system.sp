@@ -28,7 +28,8 @@ vvss vss 0 0
 * below the PA's level, and sequence 3 runs with the RF clock parked low, as for a dead PA. Each
 * window bit then rises and falls once. Reset is released between clock edges, and start is low
 * at the first edge after it, as the synchroniser requires.
-.param rf_pulses=684 $ the clock parks low at 280 ns, after the second latch
+* The RF clock runs from 6 ns before each of the first two bursts until just after its strobe,
+* because nothing after a decision is read, and stays parked low for the third.
 vclk clk_s 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 11n 0 11.2n {vdd})
@@ -37,7 +38,8 @@ vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 180n {vdd} 180.2n 0 190n 0 190.2n {vd
 + 340n 0 340.2n {vdd} 360n {vdd} 360.2n 0)
 rstart start_s start 50
 vpaen pa_en 0 0
-vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf} {rf_pulses})
+vrf1 rf_a 0 pulse(0 {vdd} 40n 40p 40p {trf/2-40p} {trf} 147)
+vrf2 rf_s rf_a pulse(0 {vdd} 210n 40p 40p {trf/2-40p} {trf} 147)
 rrf rf_s rf_in 50
 vthrlo thr_lo_s 0 {thr_lo_v}
 rthrlo thr_lo_s thr_lo 1k
@@ -54,7 +56,7 @@ rant rf_out 0 50
 .control
 set num_threads=1
 save v(vdd_s) v(done) v(win_lo) v(win_hi)
-tran 1n 505n 0 8p
+tran 1n 505n 0 20p
 let vdd_v = v(vdd_s)
 let done = v(done)
 let win_lo = v(win_lo)

@@ -47,7 +47,9 @@ rrst rst_s rst_n 50
 vstart start_s 0 pwl(0 0 20n 0 20.2n {vdd} 40n {vdd} 40.2n 0)
 rstart start_s start 50
 vpaen pa_en 0 0
-vrf rf_s 0 pulse(0 {vdd} 1n 40p 40p {trf/2-40p} {trf})
+* The RF clock runs from 6 ns before the burst until just after its strobe, because nothing
+* after the decision is read.
+vrf rf_s 0 pulse(0 {vdd} 40n 40p 40p {trf/2-40p} {trf} 147)
 rrf rf_s rf_in 50
 vthrlo thr_lo_s 0 {thr_lo_v}
 rthrlo thr_lo_s thr_lo 1k
