@@ -295,7 +295,8 @@ Test mode
 
 A test begins on a rising edge of start. start is synchronised by two flip-flops, so pa_on rises
 on the third rising clk edge after start, 20 to 30 ns later. Every later event is counted in clk
-cycles from that edge.
+cycles from that edge. The synchroniser resets high, so a start that is high while rst_n is low
+does not begin a burst when rst_n is released. start must first be seen low at a clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -337,10 +338,10 @@ power at 0.9 V is judged where it matters. The thresholds are the typical curve'
      - Level
      - Output power on the typical curve
    * - thr_lo
-     - 0.0623 V
+     - 0.0635 V
      - -1 dBm
    * - thr_hi
-     - 0.2148 V
+     - 0.2137 V
      - 6.4 dBm
 
 The tester applies vdd, vpa, the RF clock, clk and both thresholds, releases rst_n, raises start,
@@ -376,9 +377,10 @@ detuned one, and both are rejected. Note that a part can read good and still mis
 as every part at ss_hot does. The high threshold sits above the strongest part at 0.9 V (4.21 dBm
 at ff_hot) plus the detector's 2 dB of untrimmed error.
 
-The system bench checks a dead part (RF clock parked low, 00), a good part (10) and a part above
-the window (thr_hi dropped below its level, 11). The detuned-part bench checks 00 for a network
-with 2.9 pF across the drain.
+The system bench runs a good part (10), a part above the window (thr_hi dropped below its level,
+11) and a dead part (RF clock parked low, 00), in that order, so each window bit rises and falls
+once and a latch that keeps an old result gives a window error. The detuned-part bench checks 00
+for a network with 2.9 pF across the drain.
 
 Unmet and not run
 -----------------

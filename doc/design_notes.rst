@@ -167,6 +167,13 @@ commit took 117 s of CPU without the tighter tolerance against 237 s with it, ov
 against 138,511 time points, with the same window bits. The tighter tolerance had been setting
 the step everywhere, not only at the clock edges.
 
+From commit abdff2b the system deck's largest step is 20 ps, which at ss_hot moved det -
+det_ref after the first and second strobes by under 0.03 mV against 8 ps and took 77 s of CPU
+against 95 s (scratch copies of the CI run of commit 45bc597). The RF clock in the system and
+detuned-part decks also runs only from 6 ns before each burst until just after its strobe,
+because nothing after a decision is read. The detuned-part deck keeps 8 ps, because its output
+power is measured in the settled window.
+
 Comparator input stage
 ----------------------
 
@@ -336,15 +343,59 @@ taken out, over the same 61,786 Newton iterations. They are the detector's load 
 scratch copies of the same run, KLU in place of Sparse 1.3 gave identical figures in 21.0 s, so
 the models configuration sets ``klu``. Commit 2d2c81c then cut what no figure reads:
 
-- The burst ends 1 ns after the strobe (51 ns after enable) and the run 55 ns after it starts,
+- The burst ends 1 ns after the strobe (51 ns after enable) and the run 53 ns after it starts,
   because the detector is read over the period before the strobe and the settling check ends
   there. The switch's peak falls in the first period after enable, not at turn-off.
-- The enable rises 7 RF periods earlier, at the same clock phase.
-- The largest step is 8 ps. On a scratch copy of the tt run at 0.9 V of that commit, 8 ps against
-  4 ps moved the output power by 0.003 dB (3.875 against 3.878 dBm), the efficiency by 0.001
-  points, HD2 by 0.27 dB (-37.19 against -37.46 dBc), the switch peak by 2.5 mV and the
-  detector difference by 0.17 mV, and took 15.5 s of CPU against 23.6 s. Most steps are set by
-  the clock edges, so the step limit governs only the flat parts of the period.
+- The clock starts at 0.1 ns and the enable 0.8 of a period after its first edge, the same phase
+  as before, in place of 2.8 periods later.
+- The step. Scratch copies of the CI run of commit 45bc597 at ff_hot and vpa 1.2 V, where HD2 is
+  worst, gave with a largest step of 4, 5, 6, 7, 8 and 10 ps:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step
+       - CPU
+       - Output power
+       - HD2
+       - det - det_ref
+       - Detector error
+     * - 4 ps
+       - 21.3 s
+       - 6.300 dBm
+       - -31.26 dBc
+       - 182.77 mV
+       - -0.953 dB
+     * - 5 ps
+       - 18.0 s
+       - 6.301 dBm
+       - -31.40 dBc
+       - 182.88 mV
+       - -0.950 dB
+     * - 6 ps
+       - 15.8 s
+       - 6.303 dBm
+       - -31.57 dBc
+       - 183.04 mV
+       - -0.947 dB
+     * - 8 ps
+       - 12.7 s
+       - 6.311 dBm
+       - -32.00 dBc
+       - 183.48 mV
+       - -0.939 dB
+     * - 10 ps
+       - 10.3 s
+       - 6.309 dBm
+       - -32.52 dBc
+       - 183.72 mV
+       - -0.929 dB
+
+  HD2 has not converged at 4 ps either, and reads low as the step grows, by 0.74 dB at 8 ps.
+  The detector figures move by under 1 mV and 0.02 dB. The nominal runs, which give every row but
+  the two detector rows, therefore run at 5 ps, and the 160 mismatch samples, which feed only
+  the detector rows, at 8 ps (the deck reads the kit's mismatch switch). At tt and 0.9 V, 8 ps
+  against 4 ps moved HD2 by 0.26 dB and the detector difference by 0.19 mV.
 
 Layout first cuts
 -----------------
@@ -437,11 +488,10 @@ commit d494011):
    run of commit a982354 the widest bands over the four corners reached -7.9 mV (ss_hot), +7.9
    and +8.3 mV (ff_hot).
 
-Three limits of the cmp bench were found on the way and are left as they are. The level
-searches sample for 14 ns after their clearing strobe, where the sequencer gives at least
-40 ns, so the bench is stricter than the part's use. The offset search reads q 2.4 ns after
-strobe, where the sequencer latches it 10 ns after. The bench only tests after a "det low"
-decision, so a hysteresis shows up as a one-sided offset.
+Three limits of the cmp bench were found on the way. The level searches sampled for 14 ns
+after their clearing strobe, the offset search read q 2.4 ns after strobe where the sequencer
+latches it 10 ns after, and the bench tested only after a "det low" decision, so a hysteresis
+showed up as a one-sided offset. The first and last are mended from commit c80e9ea (below).
 
 Behavioural model against the transistors
 -----------------------------------------
@@ -487,3 +537,198 @@ pa_en is a static tester level that passes to pa_on through one gate. A first SD
 path a 5 ns ``set_max_delay``, and OpenSTA subtracted pa_on's output delay from it, so the path
 showed -2.97 ns of slack while it takes 0.97 ns (``signoff sim signoff/trice.toml seq_flow`` on
 the working tree before commit 72315b4). The SDC now declares pa_en a false path.
+
+Comparator offset after both earlier decisions
+----------------------------------------------
+
+The cmp bench searched every trip point after a "det low" clearing decision only. From commit
+c80e9ea it searches both comparators of the bench in the same runs. xcmp_a is cleared to "det
+low" with its pin 30 mV above its test threshold, and xcmp_b to "det high" with its pin 30 mV
+below. Both are the same cell, so every sample draws both. The rows ``cmp_offset_after_high``,
+``cmp_offset_thr_lo_after_high`` and ``cmp_offset_thr_hi_after_high`` hold xcmp_b's figures
+beside the three rows of xcmp_a. Three things changed on the way, each found in scratch copies
+of the bench on commit 0066400:
+
+- With 14 ns of sampling after the clearing strobe, the flying capacitors still held the
+  clearing decision. Near zero at ss_cold the offsets read +1.6 and -2.2 mV after "det low" and
+  "det high", against -0.7 and -1.0 mV with 54 ns. With 30 ns they are within 0.15 mV of the
+  54 ns figures, so every search run now samples for 30 ns. The part samples for 40 ns.
+- With the tone off during the clearing strobe, xcmp_b's pin had to sit 30 mV below ground
+  whatever its test threshold, and its offset near 6.4 dBm read 1.1 mV lower at ss_cold. The
+  level searches now clear with the tone on.
+- Read at the strobe instant, det - det_ref carried ripple that the comparator, behind its stack
+  switches, does not see. The offset near 6.4 dBm at ss_cold moved over 3.1 mV as the strobe was
+  stepped in quarter RF periods. The searches now take the mean over the RF period before the
+  strobe, which leaves 1.2 mV of that movement. The bench strobes at one phase of the RF, and the
+  part at any, so up to 1.2 mV of a threshold-level offset row is not covered by the bench.
+
+Within a search, det - det_ref at the strobe moved by at most 0.04 mV while the two pins moved by
+up to 2 mV, so the charge sharing of the stacked capacitors stays out of the figure. The
+difference between the histories is small. Searched to 0.06 mV in scratch copies of the bench
+at nominal, "det high" less "det low", near zero, at -1 dBm and at 6.4 dBm:
+
+- tt: -0.13, -0.09, -0.05 mV
+- ss_cold: -0.51 mV at all three
+- ss_hot: -0.14, -0.19, -0.19 mV
+- ff_hot: +0.17, +0.08, +0.08 mV
+
+The "det high" rows' 3 sigma bands are wider than the "det low" rows' in every run, because
+xcmp_b's own mismatch draws spread more (sigma 2.4 to 2.7 mV against 2.0 to 2.2 mV). With the
+histories swapped at ss_hot, xcmp_b after "det low" still gave 2.4 to 2.5 mV and xcmp_a after
+"det high" 2.1 mV. The bands of every row in the CI run are in the datasheet's table.
+
+Run time of the comparator bench
+--------------------------------
+
+One nominal run at ss_cold (``signoff sim signoff/trice.toml cmp --corner ss_cold --samples
+0``, run alone) took 42.8 s of CPU on commit 0066400's deck and 13.1 s on commit c80e9ea's, where
+one extracted pa run at ss_hot took 15.0 s. The 21 runs at ss_cold with 20 samples took 330 s.
+What was cut simulates nothing that a figure reads:
+
+- The resets between search runs, about 0.5 s each. The searches alter the threshold, stack,
+  strobe and tone sources between runs.
+- The operating point's source stepping. The two latches start metastable, and the operating
+  point took 1300 to 2800 iterations at tt, ss_hot and ff_hot. With 20 gmin steps it converges in
+  about 190.
+- The run that only found each level search's window centre. The first run now sits at the level
+  that the burst run's difference predicts.
+- Search steps finer than the figure needs. Each search starts at the previous search's offset,
+  steps away by 0.45, 0.9, 1.8, 3.6 and 7.2 mV until the trip is bounded, then halves to a
+  0.5 mV bracket. A trip outside the last step reads at that step, beyond the row's limit.
+- Step sizes: the burst run's largest step went from 10 to 30 ps, which moves the settling and
+  the headroom delay by 5 ps and the ripple by 3 %; the tone runs' from 20 to 60 ps, with offsets
+  within 0.06 mV of 40 ps; the runs without RF from 50 to 200 ps.
+
+Driver fall on the switch as built
+----------------------------------
+
+The drvout bench loaded trice_drvout with a bare nfet_01v8. From commit c80e9ea it loads it with
+trice_sw as the models configuration simulates it, the extracted netlist with its fingers merged
+(``build/extracted/trice_sw_merged.spice``), with the cascode gate on vdd, the 20 fF gate route,
+the drain fed from vpa through trice_net into 50 ohm, and both supplies through the package
+leads. An include was chosen over listing trice_sw as a cell of the analog configuration, which
+would repeat its DRC, LVS and extraction and simulate Magic's 162 finger devices. The bench reads
+cycles 13 to 15, where the edges repeat within 0.2 ps.
+
+Fall at the switch gate, 90 to 10 %, in ps, on commit 0066400's driver (old bench into a bare
+nfet_01v8 / new bench / mean of the pa run's gate falls from 10 ns after enable, ``signoff sim
+signoff/trice.toml pa --corner C --samples 0`` at the corner's own vpa):
+
+- tt: 44.3 / 52.0 / 52.7
+- ss_cold: 56.2 / 70.1 / 71.3
+- ss_hot: 57.8 / 68.8 / 69.6
+- ff_hot: 41.5 / 49.1 / 49.9
+
+The remaining 1 ps to the pa run is the vdd load of the detector, the comparators and the logic
+buffers. ``drvout_fall`` then missed at ss_cold by 0.08 ps. In scratch copies of commit c80e9ea
+(``signoff sim signoff/trice_drvout.toml trice_drvout`` and ``signoff sim signoff/trice.toml pa
+--corner tt,ss_cold,ss_hot --at vpa=0.9 --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trice_drv
+     - Fall at ss_cold
+     - Gate high at ss_cold
+     - Output power at 0.9 V, tt / ss_cold / ss_hot
+   * - xp2 14 um (before)
+     - 70.1 ps
+     - 60.5 %
+     - 3.875 / 2.786 / 0.652 dBm
+   * - xp2 14.4 um (kept)
+     - 67.5 ps
+     - 59.1 %
+     - 3.828 / 2.704 / 0.596 dBm
+   * - xp2 15 um
+     - 64.9 ps
+     - 57.4 %
+     - not run
+   * - xp2 15 um, xn1 1.6 um
+     - 79.9 ps
+     - 63.9 %
+     - not run
+
+A wider last pfet steepens the fall but also moves it earlier, which shortens the gate's high
+time and costs output power at the slow corners. Narrowing an earlier stage to win the time back
+(xn1 at 1.6 um, or the NAND pull-up at 2.2 um) let pre stop short of the rail at ss_cold again, the
+failure of the section above. The kept 14.4 um gives the row 2.5 ps of margin for 0.05 to 0.08 dB
+of output power. The driver fault's patch was rebuilt for the new width.
+
+The model's detector against the pa deck
+----------------------------------------
+
+The model's detector figures are read as the pa row reads the transistors. Once the model has
+settled, trice_det and both trice_cmp instances are simulated alone, driven at rf_out by the
+model's own output waveform (its first five harmonics) from the pa deck's enable edge, with the
+pa deck's stack, strobe and threshold pins. pa_post then gives det_diff_mv, the mean difference
+over the last whole RF period before the strobe, and det_error_db, the worse of that period's two
+extremes through the typical curve against the model's own output power. The follower holds the
+peak, so the output's harmonics move the reading, and the flying capacitors land on det and
+det_ref 10 ns before it. A pure tone read 3 to 6 mV low at ss_hot and tt. From
+``signoff sim signoff/trice.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` on the
+working tree of commit 2d2c81c with the model bench of commit d345394:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpa
+     - pout_error_db
+     - det_diff_mv, model / pa
+     - det_error_db, model / pa
+   * - tt
+     - 0.9 V
+     - 0.075
+     - 139.99 / 141.95
+     - +0.109 / +0.111
+   * - tt
+     - 1.2 V
+     - 0.215
+     - 179.73 / 185.78
+     - +0.110 / +0.102
+   * - ss_cold
+     - 0.9 V
+     - 0.090
+     - 133.44 / 135.17
+     - +0.880 / +0.872
+   * - ss_cold
+     - 1.2 V
+     - 0.150
+     - 150.28 / 152.83
+     - +0.874 / +0.824
+   * - ss_hot
+     - 0.9 V
+     - 0.012
+     - 82.78 / 82.52
+     - -0.097 / -0.105
+   * - ss_hot
+     - 1.2 V
+     - 0.082
+     - 94.64 / 95.32
+     - -0.144 / -0.184
+   * - ff_hot
+     - 0.9 V
+     - 0.001
+     - 129.57 / 130.07
+     - -1.019 / -0.994
+   * - ff_hot
+     - 1.2 V
+     - 0.129
+     - 180.62 / 184.76
+     - -0.953 / -0.936
+
+The model reads up to 6 mV below the pa deck, most where its output power is low (tt and ff_hot
+at 1.2 V, 0.22 and 0.13 dB). Its transfer error has the pa deck's sign at every corner and
+supply and lies within 0.05 dB of it where the pa deck's error exceeds 0.3 dB.
+
+Detuned part near the low threshold at ff_hot
+---------------------------------------------
+
+The detuned-part bench prints its output power from commit 2d2c81c. With the 2.9 pF defect it
+gave -1.98 dBm at tt, -4.87 dBm at ss_cold, -7.01 dBm at ss_hot and -0.44 dBm at ff_hot
+(``signoff sim signoff/trice.toml system_detuned --corner tt,ss_cold,ss_hot,ff_hot`` on commit
+a80de16), and read 00 at every corner. At ff_hot the part lies above thr_lo's -1 dBm and reads
+below it only because the detector reads 1 dB low there (58.5 mV against thr_lo_v of 63.5 mV).
+That is 5 mV of margin against a comparator whose 3 sigma offset reaches 9 mV, so a detuned part
+at fast process could read good. The thresholds and the defect are to be set again with the
+output power's scale of the RF path, so the case stays open here until then.

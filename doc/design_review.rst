@@ -249,3 +249,107 @@ One reviewer read the revised plan with the built netlists and benches, by hand 
        estimate in ``spice/trice_net.spice`` until a top level is drawn
      - Every pa row on the extracted cells
 
+
+Review of the built specification
+---------------------------------
+
+The landing that built every part of the specification was read as a designer would read it:
+the netlists, the benches and their post scripts, the waveforms of a CI run, the model and its
+bench, the logic, the flow and the documents, and it was run from a clean clone with an empty
+HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - No bench requires a window bit to fall. The system bench ran 00, 10, 11, the detuned bench
+       starts from reset and the comparator's searches start after "det low" only, so a latch
+       that keeps an old 1 gives no window error
+     - Fixed. The system bench runs 10, 11, 00, the last with the RF clock parked low, so each
+       bit rises and falls. The cmp bench clears one comparator to "det low" and the other to
+       "det high" in the same runs, with the pin 30 mV either side of its test threshold and the
+       tone on, and samples for 30 ns before the stack. Three rows of the project's own hold the
+       "det high" figures
+     - Rows ``function`` and ``function_typical``; ``cmp_offset``, ``cmp_offset_thr_lo``,
+       ``cmp_offset_thr_hi`` and their ``_after_high`` rows, 20 samples at every corner;
+       ``tests/test_system_post.py`` (a latch that keeps its 1) and
+       ``tests/test_cmp_measure.py`` (a stand-in whose offset shifts after "det high")
+   * - 32
+     - The pa deck held stack low, so the detector rows never saw the comparators' 2 pF flying
+       capacitors land on det and det_ref before the read
+     - Fixed. The pa deck drives stack and strobe 40 and 50 ns after the enable through the
+       system bench's logic buffer, with the test program's threshold levels, and reads the
+       detector over the RF period before the strobe. The typical curve and thresholds were
+       renewed from the same deck (design notes)
+     - Rows ``detector_error`` and ``detector_settle``; ``tests/test_pa_post.py`` (a step
+       after the strobe never reaches the reading)
+   * - 33
+     - The drvout row loaded trice_drvout with a bare nfet_01v8 and showed 10 ps of margin where
+       the part has under 2
+     - Fixed. The bench loads it with the extracted trice_sw, the cascode gate on vdd, the gate
+       route, trice_net into 50 ohm and both package leads. It then read 70.1 ps at ss_cold
+       against the pa run's 71.3 ps, and the driver's last pfet was widened from 14 to 14.4 um
+       (design notes)
+     - ``drvout_fall`` in ``signoff/trice_drvout.toml``
+   * - 34
+     - The reset test's zero rested on x-optimism, because start took x after reset. A start
+       held high through a reset pulse started a burst with no rising edge
+     - Fixed. start, cmp_lo and cmp_hi take 0, 1 or x only while rst_n is low, and random known
+       levels from a fixed seed after release. Unknown outputs of two copies (pa_en held low and
+       high) are counted once a nanosecond from the first reset to 30 cycles after the second
+       release, and a zero stands only if a whole burst followed each release. The start
+       synchroniser resets high, so start must be seen low after reset
+     - Rows ``logic_reset`` and ``logic_bench`` (a sequence with start held high through
+       reset); ``tests/test_seq_reset.py`` (a copy with the burst flag's reset removed counts
+       unknowns) and ``tests/test_seq_bench.py`` (a copy with the synchroniser reset low fails)
+   * - 35
+     - The slow timing corner was ss at 100 C only, but the range reaches -40 C, where the kit's
+       ss library at 1.60 V is slower on clock buffers and delay cells
+     - Fixed. The flow repairs against the ss libraries at -40 C and 100 C, times both, and the
+       slow figures keep the worse with its library named in the log
+     - Rows ``logic_setup_slow`` and ``logic_hold_slow``; ``tests/test_seq_flow.py``
+   * - 36
+     - The model bench's block-run arithmetic had no known-answer test, so a factor of 2 in the
+       charge ramp's slope or two swapped network fields would pass
+     - Fixed. The arithmetic is in small functions of ``benches/model_bench.py`` (pair charge,
+       MIMs and damping resistance, midpoint capacitance, gate period and driver power, detector
+       levels and input capacitance, network values), each with a known answer and garbled inputs
+     - ``tests/test_model_bench.py``
+   * - 37
+     - The model's detector figure used the period mean, not the row's worse ripple extreme, and
+       was never printed
+     - Fixed. The model bench drives trice_det and both comparators with the model's own output
+       and the pa deck's stack, strobe and thresholds, reads them with pa_post's functions, and
+       prints its det_diff_mv and det_error_db beside the pa deck's
+     - The model bench's output at every corner (design notes); ``tests/test_trice_model.py``
+   * - 38
+     - CI took far longer than its closing figure on a machine of the same kind, and on 2 cores
+       of that speed would not finish in 120 minutes
+     - Fixed. CI is held within 100 core-minutes on the developers' machine, with the time of one
+       extracted pa run at ss_hot beside it. Time was cut only where a deck simulated what no
+       figure reads (design notes, Run time sections)
+     - The table of core-minutes by bench in the design notes; each CI step prints its time and
+       ``make minutes`` the minutes by bench
+   * - 39
+     - The documents disagreed or overclaimed: 3 dBm over the whole supply range, model rows
+       labelled as schematic, several figures of the cascode's share, figures with no run
+     - Fixed. The README's table has a source column, the headline says where the part meets the
+       rows, the cascode's share comes from one run of the sizing script, the detuned part's
+       output power is printed by its own bench, and every figure names its run
+     - Reading the README, the datasheet and these notes
+   * - 40
+     - The test of a comparator that never decides passed also when the deck did not run
+     - Fixed. The test asserts ngspice's exit code 0, that the detector figures and the test
+       power are still printed, and the search's error line
+     - ``tests/test_cmp_measure.py``
+   * - 46
+     - A budget of 120 core-minutes on the developers' machine is about 350 on a machine three
+       times slower, and the repairs (both comparator histories, switching comparators in every pa
+       run) add to it
+     - Fixed. 100 core-minutes, both histories from the same runs, not doubled runs
+     - The table of core-minutes by bench in the design notes
