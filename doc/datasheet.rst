@@ -1,9 +1,12 @@
 TRICE datasheet
 ===============
 
-TRICE is the 2.45 GHz transmit power amplifier of a wearable telemetry chip on SKY130. It puts
-at least 3 dBm into a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver,
-detector, comparators and sequencer on a 1.8 V rail (vdd). A DC test mode bursts the amplifier,
+TRICE is the 2.45 GHz transmit power amplifier of a wearable telemetry chip on SKY130. It drives
+a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver, detector, comparators
+and sequencer on a 1.8 V rail (vdd). On its extracted core it meets the specification's 3 dBm at
+vpa 0.9 V and 18 % overall efficiency at typical process (tt, 27 C) and at ff and 85 C, and
+misses both at ss and 85 C (0.60 dBm, 11.8 %) and at ss and -40 C (2.71 dBm at 0.9 V, 16.3 % at
+1.2 V), where the cascode limits the switch current (the CI run of commit d6a0542). A DC test mode bursts the amplifier,
 reads an on-chip envelope detector against a matched replica, and returns two window bits, so a
 production tester with no RF instrument can reject a dead or detuned PA.
 
@@ -169,19 +172,22 @@ CI). The specification's 22 mW applies at typical and 1.0 V only, where it holds
 Performance
 -----------
 
-At typical the PA gives 3.88 dBm and 19.6 % overall efficiency at vpa 0.9 V, and 5.54 dBm and
-20.3 % at 1.2 V. It meets the specification's 3 dBm and 18 % at tt and ff_hot. It misses both at
-ss_hot and ss_cold on the extracted netlists (0.658 dBm at ss_hot and 0.9 V, 11.855 % at ss_hot and
-1.2 V), where the cascode, narrowed to fit the extracted drain charge, limits the current. Every
-other row of the specification is met. The switch peaks at 1.2804 V, HD2 stays at -31.29 dBc or
-below, the DC power at 1.0 V is 14.153 mW, and the detector reads the output power within 1.16 dB
-and settles in 11.4 ns. The stretch efficiency of 30 % is missed at 19.6 %. The switch's
-1.28 V peak falls in the first RF period after pa_on rises, because the idle midpoint sits at
-vpa with the gate low. In the settled burst the midpoint peaks near 0.85 V (the pa bench at tt
-and 1.2 V of the same run).
+In the CI run of commit d6a0542, at typical the PA gives 3.83 dBm and 19.5 % overall efficiency
+at vpa 0.9 V, and 5.47 dBm and 20.2 % at 1.2 V. It meets the specification's 3 dBm and 18 % at
+tt and ff_hot (4.18 dBm, 18.7 % and 21.3 %). It misses both at ss_hot and ss_cold on the
+extracted netlists (0.599 dBm at ss_hot and 2.711 dBm at ss_cold at 0.9 V, 11.841 % at ss_hot and
+16.285 % at ss_cold at 1.2 V), where the cascode, narrowed to fit the extracted drain charge,
+limits the current: the pair's current at ss and 85 C is 0.36 of the Class-E peak current
+(``python3 model/size_network.py`` on commit d345394). Every other row of the specification is
+met. The switch peaks at 1.2806 V, HD2 stays at -31.4 dBc or below, the DC power at 1.0 V is
+14.058 mW, and the detector, with both comparators' flying capacitors landing on it, reads the
+output power within 1.24 dB and settles in 12.2 ns. The stretch efficiency of 30 % is missed at
+19.5 %. The switch's 1.28 V peak falls in the first RF period after pa_on rises, because the idle
+midpoint sits at vpa with the gate low. In the settled burst, 30 to 50 ns after enable, the
+midpoint peaks at 0.85 V (the pa bench at tt and 1.2 V of the same run).
 
-The behavioural model (``model/trice_model.py``) gives the output power within 0.002 to
-0.211 dB of the pa bench at the four corners and vpa 0.9 and 1.2 V, with its parameters from
+The behavioural model (``model/trice_model.py``) gives the output power within 0.006 to
+0.232 dB of the pa bench at the four corners and vpa 0.9 and 1.2 V, with its parameters from
 block runs of the extracted switch, the driver and the detector at the same corner. Its headline
 parameters and loss terms at vpa 0.9 V, from the same run:
 
@@ -199,39 +205,52 @@ parameters and loss terms at vpa 0.9 V, from the same run:
    * - tt
      - 14.8 ohm
      - 53 ps
+     - 1.59 mW
+     - 0.68 mW
+     - 1.63 mW
      - 1.65 mW
-     - 0.69 mW
-     - 1.60 mW
-     - 1.68 mW
      - 3.85 mW
    * - ss_cold
      - 15.1 ohm
-     - 66 ps
-     - 1.94 mW
-     - 0.74 mW
-     - 1.43 mW
-     - 1.35 mW
-     - 2.69 mW
+     - 65 ps
+     - 1.80 mW
+     - 0.71 mW
+     - 1.49 mW
+     - 1.31 mW
+     - 2.70 mW
    * - ss_hot
      - 22.4 ohm
      - 67 ps
-     - 1.60 mW
-     - 0.79 mW
-     - 1.43 mW
-     - 0.85 mW
+     - 1.54 mW
+     - 0.76 mW
+     - 1.44 mW
+     - 0.83 mW
      - 2.86 mW
    * - ff_hot
      - 14.6 ohm
-     - 50 ps
-     - 1.61 mW
-     - 0.66 mW
-     - 1.66 mW
-     - 1.81 mW
-     - 5.01 mW
+     - 49 ps
+     - 1.58 mW
+     - 0.65 mW
+     - 1.68 mW
+     - 1.79 mW
+     - 5.02 mW
 
 The sequencer meets its testbench and reset test, and the stock OpenROAD flow (sky130hd, 10 ns
-clock, 5 % derate) routes it with no violation. The worst slacks are 0.33 ns of setup and
-0.58 ns of hold at the slow corner, and 2.14 ns and 0.21 ns at the fast corner.
+clock, 5 % derate) routes it with no violation. The slow figures are the worse of the kit's two
+slow libraries at the rail's low voltage: sky130_fd_sc_hd__ss_n40C_1v60 gives 0.2833 ns of setup
+and 0.5540 ns of hold slack, and sky130_fd_sc_hd__ss_100C_1v60 0.4387 ns and 0.5853 ns. The fast
+corner gives 2.1813 ns and 0.2166 ns (all from the CI run of commit d6a0542).
+
+The reset test (``benches/seq_reset.sv``, row ``logic_reset``) runs two copies of the sequencer,
+one with pa_en held low and one with it held high. rst_n is unknown for the first 25 ns, then low
+for five clk cycles, released for 30, low again for five and released for 30. Every 3 ns, off the
+clock's grid, start, cmp_lo and cmp_hi each take 0, 1 or x while rst_n is not high, and a random
+0 or 1 from a fixed seed after release. The six outputs of both copies are read once a
+nanosecond from 1 ns after rst_n first falls until the end, and each value that is neither 0 nor
+1 is counted. A count of zero stands only if a whole burst (done rising) followed each release;
+otherwise the test fails. The self-checking bench (``benches/seq_bench.sv``, row
+``logic_bench``) also holds start high through a reset pulse and checks that no burst begins
+until start has been seen low.
 
 The table below holds the worst value of each row over its corners and supplies, from
 |values_run|. The margin is the distance to the limit, positive inside it, in dB for rows in dBm
@@ -371,10 +390,13 @@ waits for done and reads the two bits.
      - None, because thr_hi lies above thr_lo
      - Reject, the test mode itself is faulty
 
-The low threshold sits between the weakest working part (0.66 dBm at ss_hot) and a part whose
-network is detuned by a defect (-2.0 dBm at typical). The window does not tell a dead part from a
+The low threshold sits between the weakest working part (0.60 dBm at ss_hot) and a part whose
+network is detuned by a defect (-2.00 dBm at typical; -4.90 dBm at ss_cold, -7.04 dBm at ss_hot
+and -0.45 dBm at ff_hot, from the detuned-part bench of the CI run of commit d6a0542). At ff_hot
+the detuned part lies above -1 dBm and reads below thr_lo only because the detector reads about
+1 dB low there, 5 mV inside the threshold. The window does not tell a dead part from a
 detuned one, and both are rejected. Note that a part can read good and still miss the 3 dBm row,
-as every part at ss_hot does. The high threshold sits above the strongest part at 0.9 V (4.21 dBm
+as every part at ss_hot does. The high threshold sits above the strongest part at 0.9 V (4.18 dBm
 at ff_hot) plus the detector's 2 dB of untrimmed error.
 
 The system bench runs a good part (10), a part above the window (thr_hi dropped below its level,
@@ -385,13 +407,14 @@ for a network with 2.9 pF across the drain.
 Unmet and not run
 -----------------
 
-- ``pout_0v9`` misses at ss_hot (0.66 dBm) and ss_cold (2.80 dBm) at vpa 0.9 V on the extracted
-  netlists, against 3 dBm. The cascode, with its gate on the 1.62 V rail, carries only 0.37 of the
-  Class-E peak current at ss_hot, and the extracted switch's drain charge held it to 400 um. Six
-  attempts are recorded in the design notes.
-- ``efficiency`` misses at ss_hot (12.76 % at 0.9 V, 11.86 % at 1.2 V) and at ss_cold (16.26 % at
-  1.2 V), against 18 %, for the same reason.
-- ``efficiency_typical`` reaches 19.6 % against the stretch goal of 30 %. A stretch row gates
+- ``pout_0v9`` misses at ss_hot (0.60 dBm) and ss_cold (2.71 dBm) at vpa 0.9 V on the extracted
+  netlists, against 3 dBm (the CI run of commit d6a0542). The cascode, with its gate on the 1.62 V
+  rail, carries only 0.36 of the Class-E peak current at ss and 85 C, and the extracted switch's
+  drain charge held it to 400 um. Six attempts are recorded in the design notes.
+- ``efficiency`` misses at ss_hot (12.71 % at 0.9 V, 11.84 % at 1.2 V) and at ss_cold (16.29 % at
+  1.2 V), against 18 %, for the same reason. Three of its attempts show it out of reach on this
+  form, and the lock marks it so; the attempts are in ``doc/attempts/``.
+- ``efficiency_typical`` reaches 19.5 % against the stretch goal of 30 %. A stretch row gates
   nothing.
 - The behavioural model's records (``make records``, outside CI) miss 3 dBm at vpa 0.9 V at
   typical process with vdd 1.62 V (2.26 dBm) and at 85 C (2.95 dBm), inside the specified ranges

@@ -233,6 +233,10 @@ Measurement slips in the benches
 - The trap fault first produced no catch, because its detector difference lay far below the
   typical curve and the post script stopped with no figure at all. It now prints the output
   figures and leaves out only the detector ones, which then report no value.
+- The datasheet's waveform plot kept the pa deck's old enable time (5.1 ns) after commit abdff2b
+  moved the enable to 0.43 ns and ended the run at 53 ns, and refused the record because its
+  settled window ran to 55.1 ns. The plot script now takes the deck's enable time, and its test
+  case was moved in time by the same 4.67 ns.
 
 Supply bond wires and decoupling
 --------------------------------
@@ -652,7 +656,9 @@ A wider last pfet steepens the fall but also moves it earlier, which shortens th
 time and costs output power at the slow corners. Narrowing an earlier stage to win the time back
 (xn1 at 1.6 um, or the NAND pull-up at 2.2 um) let pre stop short of the rail at ss_cold again, the
 failure of the section above. The kept 14.4 um gives the row 2.5 ps of margin for 0.05 to 0.08 dB
-of output power. The driver fault's patch was rebuilt for the new width.
+of output power. The driver fault's patch was rebuilt for the new width. In the CI run of commit d6a0542
+``drvout_fall`` reads 51.5, 67.5, 68.2 and 48.6 ps at tt, ss_cold, ss_hot and ff_hot, against
+70 ps.
 
 The model's detector against the pa deck
 ----------------------------------------
@@ -664,9 +670,8 @@ pa deck's stack, strobe and threshold pins. pa_post then gives det_diff_mv, the 
 over the last whole RF period before the strobe, and det_error_db, the worse of that period's two
 extremes through the typical curve against the model's own output power. The follower holds the
 peak, so the output's harmonics move the reading, and the flying capacitors land on det and
-det_ref 10 ns before it. A pure tone read 3 to 6 mV low at ss_hot and tt. From
-``signoff sim signoff/trice.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` on the
-working tree of commit 2d2c81c with the model bench of commit d345394:
+det_ref 10 ns before it. A pure tone read 3 to 6 mV low at ss_hot and tt. From the CI run of
+commit d6a0542 (the model bench and the pa bench's nominal runs of the same run):
 
 .. list-table::
    :header-rows: 1
@@ -678,57 +683,175 @@ working tree of commit 2d2c81c with the model bench of commit d345394:
      - det_error_db, model / pa
    * - tt
      - 0.9 V
-     - 0.075
-     - 139.99 / 141.95
-     - +0.109 / +0.111
+     - 0.090
+     - 138.79 / 140.75
+     - +0.115 / +0.104
    * - tt
      - 1.2 V
-     - 0.215
-     - 179.73 / 185.78
-     - +0.110 / +0.102
+     - 0.232
+     - 177.44 / 183.60
+     - +0.123 / +0.104
    * - ss_cold
      - 0.9 V
-     - 0.090
-     - 133.44 / 135.17
-     - +0.880 / +0.872
+     - 0.132
+     - 131.14 / 133.41
+     - +0.889 / +0.865
    * - ss_cold
      - 1.2 V
-     - 0.150
-     - 150.28 / 152.83
-     - +0.874 / +0.824
+     - 0.194
+     - 147.99 / 151.24
+     - +0.893 / +0.830
    * - ss_hot
      - 0.9 V
-     - 0.012
-     - 82.78 / 82.52
-     - -0.097 / -0.105
+     - 0.015
+     - 81.92 / 81.70
+     - +0.112 / -0.101
    * - ss_hot
      - 1.2 V
-     - 0.082
-     - 94.64 / 95.32
-     - -0.144 / -0.184
+     - 0.109
+     - 93.69 / 94.47
+     - -0.108 / -0.169
    * - ff_hot
      - 0.9 V
-     - 0.001
-     - 129.57 / 130.07
-     - -1.019 / -0.994
+     - 0.006
+     - 128.94 / 129.21
+     - -1.002 / -0.995
    * - ff_hot
      - 1.2 V
-     - 0.129
-     - 180.62 / 184.76
-     - -0.953 / -0.936
+     - 0.133
+     - 179.12 / 182.88
+     - -0.938 / -0.937
 
-The model reads up to 6 mV below the pa deck, most where its output power is low (tt and ff_hot
-at 1.2 V, 0.22 and 0.13 dB). Its transfer error has the pa deck's sign at every corner and
-supply and lies within 0.05 dB of it where the pa deck's error exceeds 0.3 dB.
+The model reads up to 6.2 mV below the pa deck, most where its output power is low (tt at 1.2 V,
+0.23 dB). Where the pa deck's transfer error exceeds 0.3 dB (ss_cold and ff_hot) the model's has
+the same sign and lies within 0.07 dB of it. At ss_hot and 0.9 V, where the pa deck's error is
+-0.10 dB, the model's is +0.11 dB. The working tree of commit 2d2c81c with the model bench of
+commit d345394 (``signoff sim signoff/trice.toml model --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0``, before the driver's last pfet went to 14.4 um) gave the pa deck's sign at every
+point, at ss_hot and 0.9 V -0.097 against -0.105 dB.
 
 Detuned part near the low threshold at ff_hot
 ---------------------------------------------
 
 The detuned-part bench prints its output power from commit 2d2c81c. With the 2.9 pF defect it
-gave -1.98 dBm at tt, -4.87 dBm at ss_cold, -7.01 dBm at ss_hot and -0.44 dBm at ff_hot
-(``signoff sim signoff/trice.toml system_detuned --corner tt,ss_cold,ss_hot,ff_hot`` on commit
-a80de16), and read 00 at every corner. At ff_hot the part lies above thr_lo's -1 dBm and reads
+gave -2.00 dBm at tt, -4.90 dBm at ss_cold, -7.04 dBm at ss_hot and -0.45 dBm at ff_hot in the CI
+run of commit d6a0542 (-1.98, -4.87, -7.01 and -0.44 dBm in ``signoff sim signoff/trice.toml
+system_detuned --corner tt,ss_cold,ss_hot,ff_hot`` on commit a80de16), and read 00 at every
+corner. At ff_hot the part lies above thr_lo's -1 dBm and reads
 below it only because the detector reads 1 dB low there (58.5 mV against thr_lo_v of 63.5 mV).
 That is 5 mV of margin against a comparator whose 3 sigma offset reaches 9 mV, so a detuned part
 at fast process could read good. The thresholds and the defect are to be set again with the
 output power's scale of the RF path, so the case stays open here until then.
+
+Detector rows with the comparators in use
+-----------------------------------------
+
+Until commit 2d2c81c the pa deck held stack and strobe low, so the comparators' 2 pF flying
+capacitors never landed on det and det_ref before the detector was read, as they do in a test.
+The deck now drives both through sky130_fd_sc_hd__buf_2, as the system deck does, 40 and 50 ns
+after enable, and the detector is read over the last RF period before the strobe. The typical
+curve was renewed from the same deck (``make curve`` on commit 2d2c81c, renewed unchanged in
+its thresholds on commits 45bc597 and abdff2b): at -1 dBm it moved from 62.3 to 63.5 mV and at
+6.4 dBm from 214.8 to 213.7 mV, and thr_lo_v and thr_hi_v followed, to 0.0635 and 0.2137 V.
+
+Worst figures of the two detector rows, from the CI run of commit a982354 (the last landing, the
+comparators idle) and of commit d6a0542 (the comparators in use; between the two the driver's
+last pfet also went to 14.4 um and the pa deck's steps to 5 and 8 ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Commit a982354
+     - Commit d6a0542
+   * - ``detector_error``, mean and 3 sigma
+     - -1.153 dB at ff_hot and 0.9 V (band -1.153 to +1.081 dB)
+     - -1.241 dB at ff_hot and 0.9 V (band -1.241 to +1.070 dB)
+   * - ``detector_settle``
+     - 11.43 ns at ss_hot and 0.9 V, sample 19
+     - 12.24 ns at ss_hot and 0.9 V, sample 7
+   * - ``det_settle_budget`` (cmp bench)
+     - 14.32 ns at ss_hot
+     - 14.32 ns at ss_hot
+
+Out-of-reach records in the lock
+--------------------------------
+
+The lock marks ``efficiency`` out_of_reach with the prose of attempts 2, 5 and 6. In the CI run
+of commit d6a0542 signoff read each entry as the name of a file and reported the row as an error
+("there is no file attempt 2, ..."), while still measuring it (11.84 % at worst, at ss_hot and
+1.2 V). The verdict stayed SIGNOFF OPEN, because the row is in ``signoff/pending``. The three
+attempts are written as files in ``doc/attempts/`` (one an attempt, with its change, its run and
+its figures) for the lock to name. The lock is not changed in the project.
+
+Time in CI
+----------
+
+CI's time is the user and system time of ``/usr/bin/time bash .ci/run`` on a clean clone with an
+empty HOME on this 8-core machine, with one ngspice thread a run. A bench's minutes are the sum of
+its runs' times as ``make minutes`` (``tools/bench_minutes.py``) prints them, from the first to
+the last file of each run folder; with one run a core that is its CPU time. The column before is
+the CI run of commit cd2c904, made while helper runs loaded the machine, so its bench minutes
+read high; the last landing's own closing note gave 178 core-minutes for commit a982354 on a quiet
+machine. The column after is the CI run of commit d6a0542, alone on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or step
+     - Runs
+     - Before, commit cd2c904
+     - After, commit d6a0542
+   * - pa
+     - 169
+     - 103.0
+     - 33.1
+   * - cmp
+     - 84
+     - 106.5
+     - 18.0
+   * - system
+     - 4
+     - 61.3
+     - 3.8
+   * - system_detuned
+     - 4
+     - 12.0
+     - 2.1
+   * - model
+     - 8
+     - 11.8
+     - 5.4
+   * - park_high
+     - 4
+     - not recorded
+     - 0.6
+   * - flow (seq_flow), sequencer bench and reset test
+     - 3
+     - 3.4
+     - 1.4
+   * - layout, extraction and the typical curve (``make all``, 10 pa runs)
+     -
+     - not recorded
+     - 3.0, and about as much again when ``make check`` rebuilds them
+   * - analog configurations (DRC, LVS, extraction and benches of the three drawn cells)
+     - 16
+     - not recorded
+     - 0.8
+   * - pytest
+     -
+     - not recorded
+     - 1.5
+   * - All of CI, user and system time of ``.ci/run``
+     -
+     - 209
+     - 75.2 (4420 s user, 95 s system, 12.4 minutes of wall time)
+
+One extracted pa run at ss_hot alone (``signoff sim signoff/trice.toml pa --corner ss_hot --at
+vpa=0.9 --samples 0`` on a clone of commit d6a0542) took 14.0 s in its run folder and 17.0 s of
+user and system time for the whole command, against 28 s on commit cd2c904. On a machine where
+that run takes three times as long, CI would take about 226 core-minutes, or about 113 minutes on 2
+cores if both stay busy. ``make check`` rebuilds the layout, the extraction and the typical curve that ``.ci/run``
+has just built with ``make all``, because those targets are not files; that repeat is about 3
+core-minutes of the 75.2.
+

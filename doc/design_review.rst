@@ -294,7 +294,7 @@ HOME.
      - Fixed. The bench loads it with the extracted trice_sw, the cascode gate on vdd, the gate
        route, trice_net into 50 ohm and both package leads. It then read 70.1 ps at ss_cold
        against the pa run's 71.3 ps, and the driver's last pfet was widened from 14 to 14.4 um
-       (design notes)
+       (design notes). The CI run of commit d6a0542 reads 67.5 ps at ss_cold, 68.2 ps at ss_hot
      - ``drvout_fall`` in ``signoff/trice_drvout.toml``
    * - 34
      - The reset test's zero rested on x-optimism, because start took x after reset. A start
@@ -331,8 +331,9 @@ HOME.
      - CI took far longer than its closing figure on a machine of the same kind, and on 2 cores
        of that speed would not finish in 120 minutes
      - Fixed. CI is held within 100 core-minutes on the developers' machine, with the time of one
-       extracted pa run at ss_hot beside it. Time was cut only where a deck simulated what no
-       figure reads (design notes, Run time sections)
+       extracted pa run at ss_hot beside it: 75.2 core-minutes and 12.4 minutes of wall time in
+       the CI run of commit d6a0542, where that pa run took 14.0 s (28 s on commit cd2c904). Time
+       was cut only where a deck simulated what no figure reads (design notes, Run time sections)
      - The table of core-minutes by bench in the design notes; each CI step prints its time and
        ``make minutes`` the minutes by bench
    * - 39
@@ -351,5 +352,6 @@ HOME.
      - A budget of 120 core-minutes on the developers' machine is about 350 on a machine three
        times slower, and the repairs (both comparator histories, switching comparators in every pa
        run) add to it
-     - Fixed. 100 core-minutes, both histories from the same runs, not doubled runs
+     - Fixed. 75.2 core-minutes in the CI run of commit d6a0542, against 209 for commit cd2c904,
+       with both histories from the same runs, not doubled runs
      - The table of core-minutes by bench in the design notes

@@ -19,7 +19,7 @@ VPA_SWEEP = CASES / "datasheet_pout_vs_vpa.csv"
 TEMP_VDD_SWEEP = CASES / "datasheet_pout_vs_temp_vdd.csv"
 WAVEFORM = CASES / "datasheet_waveform.txt"
 CURVE = CASES / "detector_curve_linear.csv"
-FIRST_GATE_FALL = 35.3e-9  # as the waveform case was written
+FIRST_GATE_FALL = 30.6265e-9  # as the waveform case was written, 30.2 ns after the enable
 LABELS = ["values=signoff run of commit 0000000", "records=make records of commit 1111111",
           "waveform=signoff sim pa of commit 2222222", "curve=make curve of commit 3333333"]
 
