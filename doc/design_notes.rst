@@ -235,8 +235,9 @@ Measurement slips in the benches
   figures and leaves out only the detector ones, which then report no value.
 - The datasheet's waveform plot kept the pa deck's old enable time (5.1 ns) after commit abdff2b
   moved the enable to 0.43 ns and ended the run at 53 ns, and refused the record because its
-  settled window ran to 55.1 ns. The plot script now takes the deck's enable time, and its test
-  case was moved in time by the same 4.67 ns.
+  settled window ran to 55.1 ns. The plot script now finds the enable where the record's pa_on
+  rises, as the pa post script does, and its test case gained a pa_on column and was moved in
+  time by the same 4.67 ns.
 
 Supply bond wires and decoupling
 --------------------------------
@@ -737,9 +738,9 @@ The detuned-part bench prints its output power from commit 2d2c81c. With the 2.9
 gave -2.00 dBm at tt, -4.90 dBm at ss_cold, -7.04 dBm at ss_hot and -0.45 dBm at ff_hot in the CI
 run of commit d6a0542 (-1.98, -4.87, -7.01 and -0.44 dBm in ``signoff sim signoff/trice.toml
 system_detuned --corner tt,ss_cold,ss_hot,ff_hot`` on commit a80de16), and read 00 at every
-corner. At ff_hot the part lies above thr_lo's -1 dBm and reads
-below it only because the detector reads 1 dB low there (58.5 mV against thr_lo_v of 63.5 mV).
-That is 5 mV of margin against a comparator whose 3 sigma offset reaches 9 mV, so a detuned part
+corner. At ff_hot the part lies above thr_lo's -1 dBm and reads below it only because the
+detector reads 1 dB low there (58.2 mV against thr_lo_v of 63.5 mV in the CI run of commit
+d6a0542). That is 5 mV of margin against a comparator whose 3 sigma offset reaches 9 mV, so a detuned part
 at fast process could read good. The thresholds and the defect are to be set again with the
 output power's scale of the RF path, so the case stays open here until then.
 

@@ -355,3 +355,41 @@ HOME.
      - Fixed. 75.2 core-minutes in the CI run of commit d6a0542, against 209 for commit cd2c904,
        with both histories from the same runs, not doubled runs
      - The table of core-minutes by bench in the design notes
+   * - 41
+     - The drain-charge check is made at 3.65 vpa, while the part swings from about 0.3 to 2.0 V
+       at 0.9 V, where the drain sees more than the check counts
+     - Open. To be reported beside the check with the MIM tried lower at ss_hot, in the seventh
+       attempt at ``pout_0v9``
+     - Not yet covered; to be the sizing script's report and that attempt's runs
+   * - 42
+     - The typical curve ends at 6.6 dBm, and fast or cold parts at vpa 1.2 V give up to 8.3 dBm,
+       so ``detector_error`` has no value there
+     - Open. The curve is to be extended with a tone into the detector alone, checked against the
+       PA curve where they overlap
+     - Not yet covered; listed in ``signoff/pending`` under the crossings
+   * - 43
+     - The crossings ran on commit f2a7c6a, before the comparator changes
+     - Open. The crossings are to be rerun on the present circuit with every missing figure listed
+     - Not yet covered; ``doc/crossings.rst`` and ``signoff/pending`` still hold the run of commit
+       f2a7c6a
+   * - 44
+     - Scaling the whole RF path up for more output power lowers the L-match's Q, and with it the
+       trap's rejection of the second harmonic, so HD2 fails well before the DC budget is used
+     - Open. The scale is to be chosen by the sizing script's HD2 check at both MIM corners and at
+       the ff_hot_low_vdd crossing, with at least 2 dB inside the row
+     - Not yet covered; to be ``hd2`` at every corner and the crossings
+   * - 45
+     - The test program does not follow the output power's scale: the detuned part would rise
+       above thr_lo, the curve's bottom above thr_lo, and the comparator bench's tones would leave
+       the thresholds. At ff_hot the detuned part already lies above -1 dBm and reads below thr_lo
+       with 5 mV to spare (design notes, Detuned part near the low threshold at ff_hot)
+     - Open. The defect, the curve's sweep, the thresholds and the comparator bench's tones are to
+       follow the scale
+     - Not yet covered; to be ``function_detuned``, the ``cmp_offset`` rows and
+       ``tests/test_test_program.py``
+   * - 47
+     - The follower reads the peak, so the PA's second harmonic moves its reading, and a curve
+       taken with a pure tone cannot agree with the PA's curve within 0.1 dB
+     - Open. The tone that extends the curve is to carry the PA's second harmonic at the pa deck's
+       amplitude and phase, with the pa deck's stack, strobe and threshold settings
+     - Not yet covered; to be the extended curve's overlap check

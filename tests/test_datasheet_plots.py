@@ -19,7 +19,7 @@ VPA_SWEEP = CASES / "datasheet_pout_vs_vpa.csv"
 TEMP_VDD_SWEEP = CASES / "datasheet_pout_vs_temp_vdd.csv"
 WAVEFORM = CASES / "datasheet_waveform.txt"
 CURVE = CASES / "detector_curve_linear.csv"
-FIRST_GATE_FALL = 30.6265e-9  # as the waveform case was written, 30.2 ns after the enable
+FIRST_GATE_FALL = 30.6265e-9  # as the waveform case was written, 30.15 ns after pa_on rises
 LABELS = ["values=signoff run of commit 0000000", "records=make records of commit 1111111",
           "waveform=signoff sim pa of commit 2222222", "curve=make curve of commit 3333333"]
 
@@ -156,6 +156,15 @@ def test_two_periods_start_at_the_gate_fall():
     assert part["first"] == pytest.approx(FIRST_GATE_FALL, abs=5e-12)
     assert part["time_ps"][-1] <= 2 * datasheet_plots.PERIOD * 1e12
     assert part["time_ps"][-1] > 1.9 * datasheet_plots.PERIOD * 1e12
+
+
+def test_waveform_whose_enable_never_rises_fails(tmp_path):
+    lines = WAVEFORM.read_text().splitlines()
+    held = [" ".join([fields[0], "1.8", *fields[2:]]) for fields in (line.split() for line in lines[1:])]
+    record = tmp_path / "waves.txt"
+    record.write_text("\n".join([lines[0], *held]) + "\n")
+    with pytest.raises(datasheet_plots.DatasheetError, match="pa_on never rises"):
+        datasheet_plots.two_periods(datasheet_plots.read_waveform(record))
 
 
 def test_waveform_short_of_the_settled_part_fails(tmp_path):

@@ -1,27 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FILES = ("rtl/trice_seq.sv", "benches/seq_bench.sv", "benches/icarus_bench.sh")
+from icarus_copy import copy_project, run_wrapper
 
 
 def run_bench(folder, patch=None):
     """Runs the self-checking testbench through its wrapper on a copy of the project's RTL."""
-    for name in FILES:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, folder / name)
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)],
-                                 cwd=folder, capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
-    run = folder / "run"
-    run.mkdir()
-    result = subprocess.run(["bash", "benches/icarus_bench.sh", "seq_bench", "failures"], cwd=folder,
-                            env={**os.environ, "SIGNOFF_DIR": str(run)}, capture_output=True, text=True)
+    copy_project(folder, "seq_bench", patch)
+    result = run_wrapper(folder, "seq_bench", "failures")
     assert result.returncode == 0, result.stdout + result.stderr
     found = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
     assert len(found) == 1, result.stdout

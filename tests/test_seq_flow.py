@@ -174,12 +174,14 @@ def test_bad_corner_prints_no_figure(capsys):
     assert "fast corner" in out.err
 
 
-def test_one_bad_slow_library_prints_no_figure(capsys):
-    code, out = run_main(capsys, ["seq_flow_sta_slow_hot.txt", "seq_flow_sta_no_hold.txt"],
+@pytest.mark.parametrize("second, message", [("seq_flow_sta_no_hold.txt", "slow corner"),
+                                             ("no_such_report.txt", "no such report")])
+def test_one_bad_slow_library_prints_no_figure(capsys, second, message):
+    code, out = run_main(capsys, ["seq_flow_sta_slow_hot.txt", second],
                          "seq_flow_sta_known.txt", "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
     assert code == 1
     assert out.out == ""
-    assert "slow corner" in out.err
+    assert message in out.err
 
 
 def test_missing_report_prints_no_figure(capsys):
@@ -189,10 +191,3 @@ def test_missing_report_prints_no_figure(capsys):
     assert out.out == ""
     assert "no such report" in out.err
 
-
-def test_missing_slow_report_prints_no_figure(capsys):
-    code, out = run_main(capsys, ["seq_flow_sta_slow_hot.txt", "no_such_report.txt"],
-                         "seq_flow_sta_known.txt", "seq_flow_route.log", "seq_flow_route_drc_empty.rpt")
-    assert code == 1
-    assert out.out == ""
-    assert "no such report" in out.err

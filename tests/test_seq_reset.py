@@ -1,35 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-FILES = ("rtl/trice_seq.sv", "benches/seq_reset.sv", "benches/icarus_bench.sh")
-
-
-def copy_project(folder, patch=None):
-    for name in FILES:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, folder / name)
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(CASES / patch)],
-                                 cwd=folder, capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
-
-
-def run_wrapper(folder):
-    run = folder / "run"
-    run.mkdir()
-    return subprocess.run(["bash", "benches/icarus_bench.sh", "seq_reset", "unknowns"], cwd=folder,
-                          env={**os.environ, "SIGNOFF_DIR": str(run)}, capture_output=True, text=True)
+from icarus_copy import copy_project, run_wrapper
 
 
 def run_reset_test(folder, patch=None):
     """Runs the reset test through its wrapper on a copy of the project's RTL."""
-    copy_project(folder, patch)
-    return run_wrapper(folder)
+    copy_project(folder, "seq_reset", patch)
+    return run_wrapper(folder, "seq_reset", "unknowns")
 
 
 def unknowns(result):
@@ -58,8 +35,8 @@ def test_zero_without_a_burst_after_release_fails(tmp_path):
 
 
 def test_missing_rtl_fails(tmp_path):
-    copy_project(tmp_path)
+    copy_project(tmp_path, "seq_reset")
     (tmp_path / "rtl/trice_seq.sv").unlink()
-    result = run_wrapper(tmp_path)
+    result = run_wrapper(tmp_path, "seq_reset", "unknowns")
     assert result.returncode != 0
     assert "unknowns =" not in result.stdout

@@ -25,7 +25,6 @@ F0 = 2.45e9
 PERIOD = 1 / F0
 
 # WAVEFORM WINDOW
-ENABLE_RISE = 0.1e-9 + 0.8 * PERIOD  # t_en of benches/pa.sp
 SETTLED_START = 30e-9
 SETTLED_END = 50e-9
 MIN_POINTS_PER_PERIOD = 10
@@ -49,7 +48,7 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLIST_WORDS = ("schematic", "configured", "layout")
 VPA_COLUMNS = ["corner", "vpa", "pout_dbm", "eff_overall_pct", "eff_drain_pct", "hd2_dbc"]
 TEMP_VDD_COLUMNS = ["temp", "vdd", "vpa", "pout_dbm", "eff_overall_pct", "eff_drain_pct", "hd2_dbc"]
-WAVEFORM_COLUMNS = ["g", "d", "mid", "rf_out"]
+WAVEFORM_COLUMNS = ["pa_on", "g", "d", "mid", "rf_out"]
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0
 
@@ -350,9 +349,22 @@ def read_waveform(path):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
+def enable_rise(record, path="waveform"):
+    """Where pa_on first rises through half its swing, as the pa bench's post script reads it."""
+    pa_on = record["pa_on"]
+    level = (pa_on.min() + pa_on.max()) / 2
+    rises = np.nonzero((pa_on[:-1] < level) & (pa_on[1:] >= level))[0]
+    if pa_on.max() - pa_on.min() < MIN_GATE_SWING_V or len(rises) == 0:
+        raise DatasheetError(f"{path}: pa_on never rises")
+    index = rises[0]
+    time = record["time"]
+    return time[index] + (level - pa_on[index]) * (time[index + 1] - time[index]) / (pa_on[index + 1] - pa_on[index])
+
+
 def two_periods(record, path="waveform"):
     """Two RF periods of the settled part, starting where the gate falls."""
-    start, end = ENABLE_RISE + SETTLED_START, ENABLE_RISE + SETTLED_END
+    en_rise = enable_rise(record, path)
+    start, end = en_rise + SETTLED_START, en_rise + SETTLED_END
     time = record["time"]
     if time[0] > start or time[-1] < end:
         raise DatasheetError(f"{path}: the record spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
