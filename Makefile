@@ -28,7 +28,7 @@ extract: layout
 # TYPICAL DETECTOR CURVE
 # curve-build remakes it under build/ for the rebuilt check, curve renews the committed copy.
 curve-build:
-	$(PYTHON) tools/make_curve.py --points $(CURVE_POINTS) --out $(BUILD)/curve/detector_curve_tt.csv
+	time $(PYTHON) tools/make_curve.py --points $(CURVE_POINTS) --out $(BUILD)/curve/detector_curve_tt.csv
 
 curve:
 	$(PYTHON) tools/make_curve.py --points $(CURVE_POINTS) --out data/detector_curve_tt.csv
@@ -66,7 +66,8 @@ crossings: requirements all
 # Each step prints its wall, user and system seconds, and the runs' minutes by bench follow.
 export TIMEFORMAT := %R s wall, %U s user, %S s system
 
-test: requirements
+# The sizing script's tests read the extracted switch.
+test: requirements extract
 	time $(PYTHON) -m pytest -q tests
 
 CONFIGS := trice trice_drvout trice_sw trice_det
