@@ -788,13 +788,15 @@ its figures) for the lock to name. The lock is not changed in the project.
 Time in CI
 ----------
 
-CI's time is the user and system time of ``/usr/bin/time bash .ci/run`` on a clean clone with an
-empty HOME on this 8-core machine, with one ngspice thread a run. A bench's minutes are the sum of
-its runs' times as ``make minutes`` (``tools/bench_minutes.py``) prints them, from the first to
-the last file of each run folder; with one run a core that is its CPU time. The column before is
-the CI run of commit cd2c904, made while helper runs loaded the machine, so its bench minutes
-read high; the last landing's own closing note gave 178 core-minutes for commit a982354 on a quiet
-machine. The column after is the CI run of commit d6a0542, alone on the machine.
+CI's time is the user and system time of ``time bash .ci/run`` on a clean clone in an empty
+folder with an empty HOME on this 8-core machine, with one ngspice thread a run. A bench's
+minutes are the sum of its runs' times as ``make minutes`` (``tools/bench_minutes.py``) prints
+them, from the first to the last file of each run folder; with one run a core that is its CPU
+time. The column before is the CI run of commit cd2c904, made while helper runs loaded the
+machine, so its bench minutes read high; the last landing's own closing note gave 178
+core-minutes for commit a982354 on a quiet machine. The column after is the CI run of commit
+eaf31a1, alone on the machine, whose ``spec/values.csv`` is identical to that of the CI run of
+commit d6a0542 that the other figures of these notes cite.
 
 .. list-table::
    :header-rows: 1
@@ -802,19 +804,19 @@ machine. The column after is the CI run of commit d6a0542, alone on the machine.
    * - Bench or step
      - Runs
      - Before, commit cd2c904
-     - After, commit d6a0542
+     - After, commit eaf31a1
    * - pa
      - 169
      - 103.0
-     - 33.1
+     - 35.6
    * - cmp
      - 84
      - 106.5
-     - 18.0
+     - 18.3
    * - system
      - 4
      - 61.3
-     - 3.8
+     - 4.0
    * - system_detuned
      - 4
      - 12.0
@@ -822,7 +824,7 @@ machine. The column after is the CI run of commit d6a0542, alone on the machine.
    * - model
      - 8
      - 11.8
-     - 5.4
+     - 5.5
    * - park_high
      - 4
      - not recorded
@@ -831,28 +833,34 @@ machine. The column after is the CI run of commit d6a0542, alone on the machine.
      - 3
      - 3.4
      - 1.4
-   * - layout, extraction and the typical curve (``make all``, 10 pa runs)
+   * - typical curve (``make curve-build``, 10 pa runs); layout and extraction take seconds and
+       are not timed apart
      -
      - not recorded
-     - 3.0, and about as much again when ``make check`` rebuilds them
+     - 3.4
    * - analog configurations (DRC, LVS, extraction and benches of the three drawn cells)
      - 16
      - not recorded
-     - 0.8
+     - 0.9
    * - pytest
      -
      - not recorded
-     - 1.5
+     - 1.7
    * - All of CI, user and system time of ``.ci/run``
      -
      - 209
-     - 75.2 (4420 s user, 95 s system, 12.4 minutes of wall time)
+     - 76.4 (4487 s user, 97 s system, 12.4 minutes of wall time)
 
 One extracted pa run at ss_hot alone (``signoff sim signoff/trice.toml pa --corner ss_hot --at
-vpa=0.9 --samples 0`` on a clone of commit d6a0542) took 14.0 s in its run folder and 17.0 s of
-user and system time for the whole command, against 28 s on commit cd2c904. On a machine where
-that run takes three times as long, CI would take about 226 core-minutes, or about 113 minutes on 2
-cores if both stay busy. ``make check`` rebuilds the layout, the extraction and the typical curve that ``.ci/run``
-has just built with ``make all``, because those targets are not files; that repeat is about 3
-core-minutes of the 75.2.
+vpa=0.9 --samples 0`` on the clone of commit eaf31a1) took 14.0 s in its run folder and 17.7 s
+of user and system time for the whole command, against 28 s on commit cd2c904. On a machine
+where that run takes three times as long, CI would take about 230 core-minutes, or about 115
+minutes on 2 cores if both stay busy.
 
+Until commit eaf31a1 ``.ci/run`` ran ``make all`` and then ``make check``, which built the
+layout, the extraction and the typical curve a second time because those targets are not files
+(the CI run of commit d6a0542: 75.2 core-minutes with the repeat, 3.0 of them for each build).
+``make check`` now builds them once, with the extraction before pytest, whose sizing tests read
+it. The runs' minutes move by a few percent between CI runs of the same circuit (pa 33.1 and 35.6
+minutes in the runs of commits d6a0542 and eaf31a1), so the removed repeat does not show in the
+total.

@@ -331,8 +331,8 @@ HOME.
      - CI took far longer than its closing figure on a machine of the same kind, and on 2 cores
        of that speed would not finish in 120 minutes
      - Fixed. CI is held within 100 core-minutes on the developers' machine, with the time of one
-       extracted pa run at ss_hot beside it: 75.2 core-minutes and 12.4 minutes of wall time in
-       the CI run of commit d6a0542, where that pa run took 14.0 s (28 s on commit cd2c904). Time
+       extracted pa run at ss_hot beside it: 76.4 core-minutes and 12.4 minutes of wall time in
+       the CI run of commit eaf31a1, where that pa run took 14.0 s (28 s on commit cd2c904). Time
        was cut only where a deck simulated what no figure reads (design notes, Run time sections)
      - The table of core-minutes by bench in the design notes; each CI step prints its time and
        ``make minutes`` the minutes by bench
@@ -352,7 +352,7 @@ HOME.
      - A budget of 120 core-minutes on the developers' machine is about 350 on a machine three
        times slower, and the repairs (both comparator histories, switching comparators in every pa
        run) add to it
-     - Fixed. 75.2 core-minutes in the CI run of commit d6a0542, against 209 for commit cd2c904,
+     - Fixed. 76.4 core-minutes in the CI run of commit eaf31a1, against 209 for commit cd2c904,
        with both histories from the same runs, not doubled runs
      - The table of core-minutes by bench in the design notes
    * - 41

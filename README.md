@@ -33,8 +33,7 @@ conditions, every row with its margin, the main curves, the test-mode timing and
 program.
 
 The table is `spec/table.md` of `signoff run signoff/trice.toml` in the CI run of `.ci/run` on
-a clean clone of commit d6a0542 with an empty HOME (12.4 minutes on 8 cores, 75.2 core-minutes
-for all of CI, where one extracted pa run at ss_hot takes 14 s), with a source column added from
+a clean clone of commit d6a0542 with an empty HOME, with a source column added from
 `doc/datasheet_rows.rst`. The source says what each figure was simulated on:
 
 - extracted: the drawn cells trice_drvout, trice_sw and trice_det from their extracted netlists
@@ -106,7 +105,7 @@ failed is listed in `signoff/pending`.
 |---|---|
 | `make system` | The main job: installs the Python packages, builds the sequencer, draws and extracts the core, runs the pa bench at typical and vpa 0.9, 1.0 and 1.2 V (output power, efficiency, DC power, HD2 and the detector), then the whole circuit's test sequences at typical, printing their figures |
 | `make spread` | The pa bench's 20 mismatch samples at typical and vpa 0.9 and 1.2 V, for the detector's spread |
-| `make check` | The tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then `make minutes` |
+| `make check` | Draws and extracts the core, runs pytest, builds the sequencer and the typical curve, then `signoff run` whole on each configuration in `signoff/`, then `make minutes` |
 | `make minutes` | Prints the minutes of each configuration's runs by bench, from the last `signoff run` folders |
 | `make layout` | Draws trice_drvout, trice_sw and trice_det into `build/layout/` and renews their pictures in `doc/` |
 | `make extract` | Extracts trice_sw and merges its finger devices, for the sizing script and the models configuration |
@@ -121,10 +120,11 @@ machine's Python already holding the packages), the steps of `make system` took 
 packages, 2.3 s to draw and extract the core, 17.3 s for the pa bench's three runs, whose figures
 print first, and 62.0 s for the system bench: about 83 s in all and 1.9 core-minutes.
 
-CI runs `.ci/run`, which checks the tools, installs the Python packages, builds everything,
-calls `make check` and prints `signoff/pending`. On the same machine it took 12.4 minutes and
-75.2 core-minutes (user and system time) for commit d6a0542; `doc/design_notes.rst` (Time in CI)
-has the minutes by bench.
+CI runs `.ci/run`, which checks the tools, installs the Python packages, calls `make check` and
+prints `signoff/pending`. On the same machine, in a clean clone of commit eaf31a1 in an empty
+folder, it took 12.4 minutes and 76.4 core-minutes (user and system time), where one extracted pa
+run at ss_hot takes 14 s alone; its figures are those of the run of commit d6a0542 above, and
+`doc/design_notes.rst` (Time in CI) has the minutes by bench.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
