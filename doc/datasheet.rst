@@ -4,11 +4,12 @@ TRICE datasheet
 TRICE is the 2.45 GHz transmit power amplifier of a wearable telemetry chip on SKY130. It drives
 a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver, detector, comparators
 and sequencer on a 1.8 V rail (vdd). On its extracted core it meets the specification's 3 dBm at
-vpa 0.9 V and 18 % overall efficiency at typical process (tt, 27 C) and at ff and 85 C, and
+vpa 0.9 V and 18 % overall efficiency at the tt corner (27 C, vdd 1.8 V) and at ff_hot, and
 misses both at ss and 85 C (0.60 dBm, 11.8 %) and at ss and -40 C (2.71 dBm at 0.9 V, 16.3 % at
 1.2 V), where the cascode limits the switch current (the CI run of commit d6a0542). A DC test mode bursts the amplifier,
 reads an on-chip envelope detector against a matched replica, and returns two window bits, so a
-production tester with no RF instrument can reject a dead or detuned PA.
+production tester with no RF instrument can reject a dead PA, and a detuned one at the sign-off
+corners.
 
 A tapered CMOS driver switches a cascode of an nfet_01v8 (164 um) under an nfet_g5v0d10v5
 (400 um), whose gate sits on vdd and is bypassed by MIM capacitors. The output network is the
@@ -75,7 +76,8 @@ the macro.
    * - start
      - input
      - vdd
-     - Asynchronous, a test begins on its rising edge
+     - A test begins on its rising edge. start must be high at a rising clk edge (at least one
+       10 ns period)
    * - pa_en
      - input
      - vdd
@@ -181,10 +183,11 @@ limits the current: the pair's current at ss and 85 C is 0.36 of the Class-E pea
 (``python3 model/size_network.py`` on commit d345394). Every other row of the specification is
 met. The switch peaks at 1.2806 V, HD2 stays at -31.4 dBc or below, the DC power at 1.0 V is
 14.058 mW, and the detector, with both comparators' flying capacitors landing on it, reads the
-output power within 1.24 dB and settles in 12.2 ns. The stretch efficiency of 30 % is missed at
-19.5 %. The switch's 1.28 V peak falls in the first RF period after pa_on rises, because the idle
-midpoint sits at vpa with the gate low. In the settled burst, 30 to 50 ns after enable, the
-midpoint peaks at 0.85 V (the pa bench at tt and 1.2 V of the same run).
+output power within 1.24 dB and settles in 12.2 ns. The 95 % row uses a 1.6 V peak tone. The
+weakest part's own output is far smaller and takes longer to reach 95 %. The stretch efficiency
+of 30 % is missed at 19.5 %. The switch's 1.28 V peak falls in the first RF period after pa_on
+rises, because the idle midpoint sits at vpa with the gate low. In the settled burst, 30 to
+50 ns after enable, the midpoint peaks at 0.85 V (the pa bench at tt and 1.2 V of the same run).
 
 The behavioural model (``model/trice_model.py``) gives the output power within 0.006 to
 0.232 dB of the pa bench at the four corners and vpa 0.9 and 1.2 V, with its parameters from
@@ -315,7 +318,9 @@ Test mode
 A test begins on a rising edge of start. start is synchronised by two flip-flops, so pa_on rises
 on the third rising clk edge after start, 20 to 30 ns later. Every later event is counted in clk
 cycles from that edge. The synchroniser resets high, so a start that is high while rst_n is low
-does not begin a burst when rst_n is released. start must first be seen low at a clock edge.
+does not begin a burst when rst_n is released. start must first be seen low at a clock edge. It
+must then stay high across a rising clk edge. A shorter pulse can be missed, and done and both
+bits then keep the previous test's result.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +381,7 @@ waits for done and reads the two bits.
    * - 0
      - 0
      - Below -1 dBm
-     - Reject, dead (no RF) or detuned
+     - Reject, dead (no RF), or detuned at the sign-off corners
    * - 1
      - 0
      - Between -1 and 6.4 dBm
@@ -391,13 +396,18 @@ waits for done and reads the two bits.
      - Reject, the test mode itself is faulty
 
 The low threshold sits between the weakest working part (0.60 dBm at ss_hot) and a part whose
-network is detuned by a defect (-2.00 dBm at typical; -4.90 dBm at ss_cold, -7.04 dBm at ss_hot
+network is detuned by a defect, a kit MIM of 2.9 pF at typical (38 by 38 um) across the drain,
+which follows the cap corner (-2.00 dBm at typical; -4.90 dBm at ss_cold, -7.04 dBm at ss_hot
 and -0.45 dBm at ff_hot, from the detuned-part bench of the CI run of commit d6a0542). At ff_hot
 the detuned part lies above -1 dBm and reads below thr_lo only because the detector reads about
-1 dB low there, 5 mV inside the threshold. The window does not tell a dead part from a
-detuned one, and both are rejected. Note that a part can read good and still miss the 3 dBm row,
-as every part at ss_hot does. The high threshold sits above the strongest part at 0.9 V (4.18 dBm
-at ff_hot) plus the detector's 2 dB of untrimmed error.
+1 dB low there, 5 mV inside the threshold. The detuned part's output overlaps the weakest working
+part's over the specified ranges, so no fixed thr_lo rejects it everywhere. At typical process,
+at -40 C or with vdd 1.98 V, and at -40 C with vdd 1.98 V in every process, it stays above
+-1 dBm and reads 10, good. The window does not tell a dead part from a detuned one, and both are
+rejected. Note that a part can read good and still miss the 3 dBm row, as every part at ss_hot
+does. The high threshold sits above the strongest part at 0.9 V (4.18 dBm at ff_hot) plus the
+detector's 2 dB of untrimmed error at the sign-off corners. At ff, -40 C and vdd 1.98 V the
+crossings (``make crossings`` on commit f2a7c6a) give 5.97 dBm at 0.9 V, 0.43 dB below it.
 
 The system bench runs a good part (10), a part above the window (thr_hi dropped below its level,
 11) and a dead part (RF clock parked low, 00), in that order, so each window bit rises and falls
@@ -417,9 +427,11 @@ Unmet and not run
 - ``efficiency_typical`` reaches 19.5 % against the stretch goal of 30 %. A stretch row gates
   nothing.
 - The behavioural model's records (``make records``, outside CI) miss 3 dBm at vpa 0.9 V at
-  typical process with vdd 1.62 V (2.26 dBm) and at 85 C (2.95 dBm), inside the specified ranges
-  but at no corner of the sign-off run. Both follow the cascode's current, which its gate on vdd
-  and the temperature set.
+  typical process with vdd 1.62 V (2.26 dBm) and at 85 C (2.95 dBm), and 18 % efficiency with
+  vdd 1.62 V (16.8 % at vpa 0.9 V, 15.2 % at 1.2 V) and at 85 C (17.1 %). These points lie
+  inside the specified ranges but at no corner of the sign-off run. At typical process, 85 C and
+  vdd 1.62 V together the PA misses both by more. Each follows the cascode's current, which its
+  gate on vdd and the temperature set.
 - At vdd 1.98 V and vpa 1.2 V (ff at -40 C, ff with high passives, ss at -40 C with vdd 1.98 V)
   the PA gives up to 8.3 dBm and det - det_ref up to 282 mV. This lies above the top of the typical
   curve (6.6 dBm, 221 mV), so the detector error has no value there. These crossings were run once

@@ -393,3 +393,8 @@ HOME.
      - Open. The tone that extends the curve is to carry the PA's second harmonic at the pa deck's
        amplitude and phase, with the pa deck's stack, strobe and threshold settings
      - Not yet covered; to be the extended curve's overlap check
+   * -
+     - The documents claimed 18 % efficiency at typical at any vdd and temperature, a detuned
+       screen everywhere, the 95 % settling for the part's own output, and any start pulse seen
+     - Fixed. Each statement names where it holds
+     - Reading the documents

@@ -3,11 +3,12 @@
 TRICE is a 2.45 GHz cascode Class-E transmit amplifier for a wearable telemetry chip on SKY130.
 It drives a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver, detector and
 logic on a 1.8 V rail (vdd). On its extracted core it meets the specification's 3 dBm at vpa
-0.9 V and 18 % overall efficiency at typical process and at ff and 85 C, and misses both at ss and
+0.9 V and 18 % overall efficiency at the tt corner (27 C, vdd 1.8 V) and at ff_hot, and misses both at ss and
 85 C (0.60 dBm, 11.8 %) and at ss and -40 C (2.71 dBm, 16.3 % at 1.2 V), where the cascode limits
 the switch current (the CI run of commit d6a0542 below). A DC test mode bursts the amplifier, reads an
 on-chip envelope detector against a matched replica with two StrongARM comparators, and returns
-two window bits, so a production tester with no RF instrument can find a dead or detuned PA.
+two window bits, so a production tester with no RF instrument can find a dead PA, and a detuned one
+at the sign-off corners.
 
 The output network is the parallel-circuit form of Class-E (finite DC-feed coil). At the same
 load resistance it takes 0.685/(ωR) of shunt capacitance against 0.1836/(ωR) for the classic
@@ -85,7 +86,7 @@ transistors within 0.23 dB at every corner and both supplies.
 | Comparator trip point with det - det_ref near the high threshold (6.4 dBm) after a "det high" decision, mean and 3 sigma of mismatch | at least -10, at most 10 | -9.2996 | mV | ss_hot, 3sigma of 20 samples | -9.2996 | 8.9469 | met on the schematic | extracted |
 | Comparator decision from strobe at 10 mV overdrive | at most 2 | 1.0622 | ns | ss_hot | 0.55022 | 1.0622 | met on the schematic | extracted |
 | Comparator decision with det - det_ref above 0.6 V, the input common-mode headroom | at most 2 | 0.91967 | ns | ss_hot | 0.5177 | 0.91967 | met on the schematic | extracted |
-| Detector settling to 95 % of its held difference after the RF burst starts | at most 30 | 14.316 | ns | ss_hot | 9.8157 | 14.316 | met on the schematic | extracted |
+| Detector settling to 95 % of its held difference after a 1.6 V peak tone starts at the antenna | at most 30 | 14.316 | ns | ss_hot | 9.8157 | 14.316 | met on the schematic | extracted |
 | Wrong window bits when the output network is detuned and the part must read below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
 | Drain peak of the nfet_g5v0d10v5 when pa_on falls with the RF clock parked high, against its drain rating | at most 10.5 | 3.3471 | V | ff_hot vpa=1.2 | 2.1096 | 3.3471 | met on the schematic | extracted |
 | Midpoint peak of the nfet_01v8 when pa_on falls with the RF clock parked high | at most 1.9 | 1.2822 | V | tt vpa=1.2 | 1.2196 | 1.2822 | met on the schematic | extracted |
