@@ -778,84 +778,82 @@ last pfet also went to 14.4 um and the pa deck's steps to 5 and 8 ps):
 Out-of-reach records in the lock
 --------------------------------
 
-The lock marks ``efficiency`` out_of_reach with the prose of attempts 2, 5 and 6. In the CI run
-of commit d6a0542 signoff read each entry as the name of a file and reported the row as an error
-("there is no file attempt 2, ..."), while still measuring it (11.84 % at worst, at ss_hot and
-1.2 V). The verdict stayed SIGNOFF OPEN, because the row is in ``signoff/pending``. The three
-attempts are written as files in ``doc/attempts/`` (one an attempt, with its change, its run and
-its figures) for the lock to name. The lock is not changed in the project.
+The lock marks ``efficiency`` out_of_reach with the three attempt records
+``doc/attempts/efficiency_attempt_2.rst``, ``_5.rst`` and ``_6.rst``, one attempt each, with its
+change, its run and its figures. In the CI run of commit 0e6e0ad signoff printed the row as unmet
+and recorded as out of reach (11.84 % at worst, at ss_hot and 1.2 V), and it stays in
+``signoff/pending``, so the verdict is SIGNOFF OPEN.
 
 Time in CI
 ----------
 
 CI's time is the user and system time of ``time bash .ci/run`` on a clean clone in an empty
-folder with an empty HOME on this 8-core machine, with one ngspice thread a run. A bench's
-minutes are the sum of its runs' times as ``make minutes`` (``tools/bench_minutes.py``) prints
-them, from the first to the last file of each run folder; with one run a core that is its CPU
-time. The column before is the CI run of commit cd2c904, made while helper runs loaded the
-machine, so its bench minutes read high; the last landing's own closing note gave 178
-core-minutes for commit a982354 on a quiet machine. The column after is the CI run of commit
-eaf31a1, alone on the machine, whose ``spec/values.csv`` is identical to that of the CI run of
-commit d6a0542 that the other figures of these notes cite.
+folder with an empty HOME on an 8-core machine, with one ngspice thread a run. A bench's minutes
+are the sum of its runs' times as ``make minutes`` (``tools/bench_minutes.py``) prints them, from
+the first to the last file of each run folder; with one run a core that is its CPU time. Each
+column names its machine by the time of one extracted pa run at ss_hot alone (``signoff sim
+signoff/trice.toml pa --corner ss_hot --at vpa=0.9 --samples 0``, in its run folder). The two
+runs are of the same circuit and gave the same ``spec/values.csv`` as the CI run of commit
+d6a0542 that the other figures of these notes cite.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or step
      - Runs
-     - Before, commit cd2c904
-     - After, commit eaf31a1
+     - Commit eaf31a1, pa run 14.0 s
+     - Commit 0e6e0ad, pa run 34 s
    * - pa
      - 169
-     - 103.0
      - 35.6
+     - 64.8
    * - cmp
      - 84
-     - 106.5
      - 18.3
+     - 32.8
    * - system
      - 4
-     - 61.3
      - 4.0
+     - 7.1
    * - system_detuned
      - 4
-     - 12.0
      - 2.1
+     - 3.5
    * - model
      - 8
-     - 11.8
      - 5.5
+     - 10.1
    * - park_high
      - 4
-     - not recorded
      - 0.6
+     - 1.0
    * - flow (seq_flow), sequencer bench and reset test
      - 3
-     - 3.4
      - 1.4
+     - 2.3
    * - typical curve (``make curve-build``, 10 pa runs); layout and extraction take seconds and
        are not timed apart
      -
-     - not recorded
      - 3.4
+     - 4.7
    * - analog configurations (DRC, LVS, extraction and benches of the three drawn cells)
      - 16
-     - not recorded
      - 0.9
+     - 0.6
    * - pytest
      -
-     - not recorded
      - 1.7
+     - 2.4
    * - All of CI, user and system time of ``.ci/run``
      -
-     - 209
      - 76.4 (4487 s user, 97 s system, 12.4 minutes of wall time)
+     - 136.5 (8064 s user, 129 s system, 21.9 minutes of wall time)
 
-One extracted pa run at ss_hot alone (``signoff sim signoff/trice.toml pa --corner ss_hot --at
-vpa=0.9 --samples 0`` on the clone of commit eaf31a1) took 14.0 s in its run folder and 17.7 s
-of user and system time for the whole command, against 28 s on commit cd2c904. On a machine
-where that run takes three times as long, CI would take about 230 core-minutes, or about 115
-minutes on 2 cores if both stay busy.
+On the machine of the 34 s pa run CI takes 136.5 core-minutes, over the project's 120, and the
+pending list prints that figure. The circuit and the benches are those of the 76.4 core-minute
+run. The pa and cmp benches hold three quarters of the time, so a cut has to come from their
+runs. On a machine where the pa run takes three times as long as on the first (42 s), CI would
+take about 160 core-minutes, or about 80 minutes on 2 cores if both stay busy.
 
 Until commit eaf31a1 ``.ci/run`` ran ``make all`` and then ``make check``, which built the
 layout, the extraction and the typical curve a second time because those targets are not files

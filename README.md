@@ -34,8 +34,9 @@ conditions, every row with its margin, the main curves, the test-mode timing and
 program.
 
 The table is `spec/table.md` of `signoff run signoff/trice.toml` in the CI run of `.ci/run` on
-a clean clone of commit d6a0542 with an empty HOME, with a source column added from
-`doc/datasheet_rows.rst`. The source says what each figure was simulated on:
+a clean clone of commit 0e6e0ad with an empty HOME, with a source column added from
+`doc/datasheet_rows.rst`. Its figures are those of the CI run of commit d6a0542, which the rest
+of this page cites. The source says what each figure was simulated on:
 
 - extracted: the drawn cells trice_drvout, trice_sw and trice_det from their extracted netlists
   (Magic, capacitance only, the switch's fingers merged), the rest from schematics with junction
@@ -47,10 +48,9 @@ The status column, which signoff writes, says "on the schematic" even for the ex
 the run's `netlists/` folder holds the extracted netlists of the three drawn cells. Both supplies
 reach the core through a 1 nH, 0.1 ohm package bond wire. Rows at every corner give the worst
 corner. The verdict was `SIGNOFF OPEN`, with pout_0v9 and efficiency open and standing in
-`signoff/pending`, and all three planted faults of this configuration caught. signoff reported
-efficiency as an error rather than a miss, because it reads the lock's out-of-reach records as
-file names (`signoff/pending` says more). The three analog configurations each ended `SIGNOFF
-PASS`. The rows from the comparator trip point on are the project's own.
+`signoff/pending`, and all three planted faults of this configuration caught. signoff printed
+efficiency as unmet and recorded as out of reach, with the three attempt records in
+`doc/attempts/` that the lock names. The three analog configurations each ended `SIGNOFF PASS`. The rows from the comparator trip point on are the project's own.
 
 At typical the PA gives 3.83 dBm and 19.5 % at vpa 0.9 V, 5.47 dBm and 20.2 % at 1.2 V. It meets
 3 dBm and 18 % at tt and ff_hot, and misses them at ss_hot and ss_cold, where the cascode,
@@ -116,16 +116,18 @@ failed is listed in `signoff/pending`.
 | `make datasheet VALUES_RUN=... RECORDS_RUN=... WAVEFORM_RUN=...` | Draws the datasheet's plots and row table into `doc/` from a whole run's `spec/values.csv`, the model's records and the waveform run, each label naming its run |
 | `python3 model/size_network.py` | Sizes the output network and checks the extracted switch against the shunt capacitance |
 
-On a fresh clone with an empty HOME on this 8-core machine (commit d6a0542's circuit, the
-machine's Python already holding the packages), the steps of `make system` took 1.7 s for the
+On a fresh clone with an empty HOME on an 8-core machine where one extracted pa run at ss_hot
+takes 14 s alone (commit d6a0542's circuit, the machine's Python already holding the packages),
+the steps of `make system` took 1.7 s for the
 packages, 2.3 s to draw and extract the core, 17.3 s for the pa bench's three runs, whose figures
 print first, and 62.0 s for the system bench: about 83 s in all and 1.9 core-minutes.
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages, calls `make check` and
-prints `signoff/pending`. On the same machine, in a clean clone of commit eaf31a1 in an empty
-folder, it took 12.4 minutes and 76.4 core-minutes (user and system time), where one extracted pa
-run at ss_hot takes 14 s alone; its figures are those of the run of commit d6a0542 above, and
-`doc/design_notes.rst` (Time in CI) has the minutes by bench.
+prints `signoff/pending`. On an 8-core machine where one extracted pa run at ss_hot takes 34 s
+alone, in a clean clone of commit 0e6e0ad in an empty folder, it took 21.9 minutes and
+136.5 core-minutes (user and system time). This is over the project's 120 core-minutes, and the
+pending list says so. On the machine of the 14 s pa run the same circuit took 76.4
+core-minutes (commit eaf31a1). `doc/design_notes.rst` (Time in CI) has the minutes by bench.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
