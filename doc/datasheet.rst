@@ -184,7 +184,9 @@ limits the current: the pair's current at ss and 85 C is 0.36 of the Class-E pea
 met. The switch peaks at 1.2806 V, HD2 stays at -31.4 dBc or below, the DC power at 1.0 V is
 14.058 mW, and the detector, with both comparators' flying capacitors landing on it, reads the
 output power within 1.24 dB and settles in 12.2 ns. The 95 % row uses a 1.6 V peak tone. The
-weakest part's own output is far smaller and takes longer to reach 95 %. The stretch efficiency
+weakest part's own output is far smaller and takes longer to reach 95 % (27.8 ns at ss_hot and
+vpa 0.9 V, read once outside CI from the record of that pa run in the CI run of commit 0e6e0ad
+with the period means of ``benches/pa_post.py``). The stretch efficiency
 of 30 % is missed at 19.5 %. The switch's 1.28 V peak falls in the first RF period after pa_on
 rises, because the idle midpoint sits at vpa with the gate low. In the settled burst, 30 to
 50 ns after enable, the midpoint peaks at 0.85 V (the pa bench at tt and 1.2 V of the same run).
@@ -401,9 +403,10 @@ which follows the cap corner (-2.00 dBm at typical; -4.90 dBm at ss_cold, -7.04 
 and -0.45 dBm at ff_hot, from the detuned-part bench of the CI run of commit d6a0542). At ff_hot
 the detuned part lies above -1 dBm and reads below thr_lo only because the detector reads about
 1 dB low there, 5 mV inside the threshold. The detuned part's output overlaps the weakest working
-part's over the specified ranges, so no fixed thr_lo rejects it everywhere. At typical process,
-at -40 C or with vdd 1.98 V, and at -40 C with vdd 1.98 V in every process, it stays above
--1 dBm and reads 10, good. The window does not tell a dead part from a detuned one, and both are
+part's over the specified ranges, so no fixed thr_lo rejects it everywhere. At typical process
+at -40 C or with vdd 1.98 V, and at -40 C with vdd 1.98 V at tt, ss and ff, it gives -0.77 to
+1.71 dBm and reads 10, good (the detuned-part bench at those points, run once outside CI on
+commit 0e6e0ad; fs and sf were not run). The window does not tell a dead part from a detuned one, and both are
 rejected. Note that a part can read good and still miss the 3 dBm row, as every part at ss_hot
 does. The high threshold sits above the strongest part at 0.9 V (4.18 dBm at ff_hot) plus the
 detector's 2 dB of untrimmed error at the sign-off corners. At ff, -40 C and vdd 1.98 V the
@@ -430,7 +433,8 @@ Unmet and not run
   typical process with vdd 1.62 V (2.26 dBm) and at 85 C (2.95 dBm), and 18 % efficiency with
   vdd 1.62 V (16.8 % at vpa 0.9 V, 15.2 % at 1.2 V) and at 85 C (17.1 %). These points lie
   inside the specified ranges but at no corner of the sign-off run. At typical process, 85 C and
-  vdd 1.62 V together the PA misses both by more. Each follows the cascode's current, which its
+  vdd 1.62 V together the PA misses both by more, with 1.45 dBm and 14.5 % at vpa 0.9 V and
+  13.6 % at 1.2 V (the pa bench on the extracted cells, run once outside CI on commit 0e6e0ad). Each follows the cascode's current, which its
   gate on vdd and the temperature set.
 - At vdd 1.98 V and vpa 1.2 V (ff at -40 C, ff with high passives, ss at -40 C with vdd 1.98 V)
   the PA gives up to 8.3 dBm and det - det_ref up to 282 mV. This lies above the top of the typical
@@ -441,3 +445,5 @@ Unmet and not run
   (0.65 dBm) and ff at 85 C with vdd 1.62 V (2.17 dBm), with efficiency down to 11.6 %.
 - There is no stability or start-up row, because TRICE has no feedback amplifier and no self-biased
   block. The detector bias comes from kit resistors.
+- Power control by supply steps and the differential version, the specification's later work,
+  are not built yet, and their rows stand in ``signoff/pending``.

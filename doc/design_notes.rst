@@ -744,6 +744,35 @@ d6a0542). That is 5 mV of margin against a comparator whose 3 sigma offset reach
 at fast process could read good. The thresholds and the defect are to be set again with the
 output power's scale of the RF path, so the case stays open here until then.
 
+Detuned part off the sign-off corners
+-------------------------------------
+
+The detuned-part bench was run once outside CI on commit 0e6e0ad at points of the specified
+ranges that no sign-off corner holds (``signoff sim signoff/trice.toml system_detuned --corner tt
+--at temp=-40``, the same with ``--at vdd=1.98`` and with both, and ``signoff sim
+crossings/trice_crossings.toml system_detuned --corner ss_cold_high_vdd`` and ``--corner
+ff_cold``). The detuned part gave -0.65 dBm at tt and -40 C, -0.73 dBm at tt and vdd 1.98 V,
+0.58 dBm at tt with both, -0.77 dBm at ss and 1.71 dBm at ff with both, and read 10 at every one of
+these points, where 00 is expected. The detector read each part right, so the fault is in the
+screen, not in the test mode. The cause is that a cold part or one on a high rail with the
+defect gives as much power as the weakest good part (0.60 dBm at ss_hot), so no fixed thr_lo
+separates them. There is no fix on the present output scale. The datasheet states that the
+detuned screen holds at the sign-off corners only, and the thresholds and the defect are to be
+set again with the DC-budget step.
+
+Settling of the weakest part
+----------------------------
+
+``det_settle_budget`` is measured on the cmp bench with a 1.6 V peak tone, which charges the
+hold capacitor fast. Read from the record of the pa run at ss_hot and vpa 0.9 V in the CI run of
+commit 0e6e0ad (the period means of ``benches/pa_post.py``, once outside CI), the weakest part's
+own det - det_ref reaches 95 % of its 81.7 mV held value 27.8 ns after enable, against 14.3 ns
+for the tone and 14.7 ns for the typical part at 0.9 V. That is 2.2 ns inside the row's 30 ns.
+The cmp bench cannot give this figure itself, because at the weakest part's 0.34 V peak its
+headroom measure finds nothing and signoff voids the run (``signoff sim signoff/trice.toml cmp
+--corner ss_hot --at amp=0.339 --samples 0``). The specification's settling row,
+``detector_settle`` (within 2 dB by 50 ns), is read on the part's own burst and gives 12.2 ns.
+
 Detector rows with the comparators in use
 -----------------------------------------
 

@@ -398,3 +398,97 @@ HOME.
        screen everywhere, the 95 % settling for the part's own output, and any start pulse seen
      - Fixed. Each statement names where it holds
      - Reading the documents
+
+Review of the plan for power control and the differential version
+-------------------------------------------------------------------
+
+The plan for the specification's later work, supply-stepped power control and the differential
+version, was read against the built netlists, benches, sizing script and sequencer by hand and by a
+linear calculation of one half's network, with no circuit simulation. Neither part is built yet,
+so every finding below is open and stands in ``signoff/pending`` with the part it belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 48
+     - Thresholds 4 dB outside the good parts at every level would move level 2's thr_lo to about
+       -3.4 dBm, where the detuned part reads in window
+     - Open. Level 2 keeps the present test program. Levels 0, 1 and 3 screen a dead PA and a
+       gross excess only, and the datasheet is to say so
+     - Not yet covered; to be ``function_detuned`` at level 2, ``pctl_function`` and the
+       threshold tests
+   * - 49
+     - Level 3's thr_hi (about 11 dBm) lies above a curve that stops at 10 dBm
+     - Open. The tone part of the curve is to reach above it
+     - Not yet covered; to be the threshold tests against the typical curve
+   * - 50
+     - A pytest that compares the level deck's figures with the pa deck's would run before
+       signoff and judge what the command checks
+     - Open. The level deck is to burst at level 2 before and after the other levels and print
+       the difference as a figure
+     - Not yet covered; to be ``pctl_repeat`` at every corner
+   * - 51
+     - In the differential version a detector on out_p alone reads a dead n half in window
+     - Open. A trice_det and a comparator pair on each side, and a dead-half sequence that must
+       read out of window
+     - Not yet covered; to be ``diff_function``
+   * - 52
+     - A vpa sweep from 0.3 V reaches only about -5.5 dBm at tt, above level 0's thr_lo
+     - Open. The tone is to cover the bottom of the curve, or the sweep is to start lower
+     - Not yet covered; to be the threshold tests
+   * - 53
+     - At level 0's thr_lo the comparators' 3-sigma offset is worth about 2 dB, and no offset
+       search runs there
+     - Open. Level 0's thr_lo is to join the offset searches, and its threshold is to allow for
+       the offset in dB
+     - Not yet covered; to be the ``cmp_offset`` rows
+   * - 54
+     - Power control adds 16 to 18 core-minutes, and a slow extracted comparator would take CI
+       past its limit
+     - Open. One extracted-comparator pa run at ss_hot is to be timed first
+     - Not yet covered; to be the table of core-minutes by bench
+   * - 55
+     - A dead n half lifts out_p past thr_hi, and a balance gate on the low bit alone reads 01
+     - Open. Both window bits are to be gated by the two balance comparators
+     - Not yet covered; to be ``diff_function``'s dead-half sequences
+   * - 56
+     - Without each half's trap, a balun open to common mode leaves about -10 dBc of 2f0 on
+       out_p and out_n, which moves the detector by up to 3 dB
+     - Open. Each half keeps its trap arm, and the deck states the balun's common-mode path
+       and prints the common-mode 2f0
+     - Not yet covered; to be ``diff_hd2`` and ``diff_detector``
+   * - 57
+     - Scaled halves reach about 2.1 dBm and 12 % at ss_hot, and 3 dBm would need about 24 mW
+       at 1.0 V and typical
+     - Open. Both rows are to stand in ``signoff/pending`` from the start with this bound
+     - Not yet covered; ``signoff/pending``
+   * - 58
+     - No sequence lets a balance comparator decide a window bit on its own, so a stuck one
+       passes
+     - Open. A dead-p-half sequence, an in-window sequence after each half case, and each
+       comparator's decisions counted
+     - Not yet covered; to be ``diff_function``
+   * - 59
+     - The differential benches add about 50 core-minutes, and 20 settle samples at every corner
+       50 more
+     - Open. 160 core-minutes with the differential version, and one differential pa run at
+       ss_hot timed first
+     - Not yet covered; to be the table of core-minutes by bench
+   * - 60
+     - The balance comparators decide 0.1 to 0.3 V above the others, where no offset search
+       runs, and thr_bal leaves out their offset
+     - Open. One offset search at that level, included in thr_bal
+     - Not yet covered; to be the comparator bench
+   * - 61
+     - Mismatch samples at tt alone would hide the 0.3 dB that samples add at ff_hot
+     - Open. ``diff_detector`` takes 20 samples at tt and ff_hot
+     - Not yet covered; to be ``diff_detector``
+   * - 62
+     - A balun primary with no common-mode return leaves out_p and out_n with no DC path
+     - Open. The bench's balun states its common-mode path
+     - Not yet covered; to be the differential pa deck's runs

@@ -1,14 +1,14 @@
 # TRICE
 
-TRICE is a 2.45 GHz cascode Class-E transmit amplifier for a wearable telemetry chip on SKY130.
-It drives a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver, detector and
-logic on a 1.8 V rail (vdd). On its extracted core it meets the specification's 3 dBm at vpa
-0.9 V and 18 % overall efficiency at the tt corner (27 C, vdd 1.8 V) and at ff_hot, and misses both at ss and
-85 C (0.60 dBm, 11.8 %) and at ss and -40 C (2.71 dBm, 16.3 % at 1.2 V), where the cascode limits
-the switch current (the CI run of commit d6a0542 below). A DC test mode bursts the amplifier, reads an
-on-chip envelope detector against a matched replica with two StrongARM comparators, and returns
-two window bits, so a production tester with no RF instrument can find a dead PA, and a detuned one
-at the sign-off corners.
+TRICE is a 2.45 GHz cascode Class-E transmit amplifier for a wearable telemetry chip on SKY130. It
+drives a 50 ohm antenna from a PA supply (vpa) of 0.9 to 1.2 V, with its driver, detector and logic
+on a 1.8 V rail (vdd). On its extracted core it meets the specification's 3 dBm at vpa 0.9 V and
+18 % overall efficiency at the tt corner (27 C, vdd 1.8 V) and at ff_hot, and misses both at ss
+and 85 C (0.60 dBm, 11.8 %) and at ss and -40 C (2.71 dBm, 16.3 % at 1.2 V), where the cascode
+limits the switch current (the CI run of commit d6a0542 below). A DC test mode bursts the
+amplifier, reads an on-chip envelope detector against a matched replica with two StrongARM
+comparators, and returns two window bits, so a production tester with no RF instrument can find a
+dead PA, and a detuned one at the sign-off corners.
 
 The output network is the parallel-circuit form of Class-E (finite DC-feed coil). At the same
 load resistance it takes 0.685/(ωR) of shunt capacitance against 0.1836/(ωR) for the classic
@@ -44,13 +44,14 @@ of this page cites. The source says what each figure was simulated on:
 - model: the behavioural model, with its parameters from block runs at the same corner
 - logic: the sequencer's RTL bench, its reset test or its OpenROAD flow
 
-The status column, which signoff writes, says "on the schematic" even for the extracted rows;
-the run's `netlists/` folder holds the extracted netlists of the three drawn cells. Both supplies
-reach the core through a 1 nH, 0.1 ohm package bond wire. Rows at every corner give the worst
-corner. The verdict was `SIGNOFF OPEN`, with pout_0v9 and efficiency open and standing in
-`signoff/pending`, and all three planted faults of this configuration caught. signoff printed
-efficiency as unmet and recorded as out of reach, with the three attempt records in
-`doc/attempts/` that the lock names. The three analog configurations each ended `SIGNOFF PASS`. The rows from the comparator trip point on are the project's own.
+The status column, which signoff writes, says "on the schematic" even for the extracted rows; the
+run's `netlists/` folder holds the extracted netlists of the three drawn cells. Both supplies reach
+the core through a 1 nH, 0.1 ohm package bond wire. Rows at every corner give the worst corner. The
+verdict was `SIGNOFF OPEN`, with pout_0v9 and efficiency open and standing in `signoff/pending`,
+and all three planted faults of this configuration caught. signoff printed efficiency as unmet and
+recorded as out of reach, with the three attempt records in `doc/attempts/` that the lock names.
+The three analog configurations each ended `SIGNOFF PASS`. The rows from the comparator trip point
+on are the project's own.
 
 At typical the PA gives 3.83 dBm and 19.5 % at vpa 0.9 V, 5.47 dBm and 20.2 % at 1.2 V. It meets
 3 dBm and 18 % at tt and ff_hot, and misses them at ss_hot and ss_cold, where the cascode,
@@ -116,11 +117,11 @@ failed is listed in `signoff/pending`.
 | `make datasheet VALUES_RUN=... RECORDS_RUN=... WAVEFORM_RUN=...` | Draws the datasheet's plots and row table into `doc/` from a whole run's `spec/values.csv`, the model's records and the waveform run, each label naming its run |
 | `python3 model/size_network.py` | Sizes the output network and checks the extracted switch against the shunt capacitance |
 
-On a fresh clone with an empty HOME on an 8-core machine where one extracted pa run at ss_hot
-takes 14 s alone (commit d6a0542's circuit, the machine's Python already holding the packages),
-the steps of `make system` took 1.7 s for the
-packages, 2.3 s to draw and extract the core, 17.3 s for the pa bench's three runs, whose figures
-print first, and 62.0 s for the system bench: about 83 s in all and 1.9 core-minutes.
+On a fresh clone with an empty HOME on an 8-core machine where one extracted pa run at ss_hot takes
+14 s alone (commit d6a0542's circuit, the machine's Python already holding the packages), the steps
+of `make system` took 1.7 s for the packages, 2.3 s to draw and extract the core, 17.3 s for the pa
+bench's three runs, whose figures print first, and 62.0 s for the system bench: about 83 s in all
+and 1.9 core-minutes.
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages, calls `make check` and
 prints `signoff/pending`. On an 8-core machine where one extracted pa run at ss_hot takes 34 s
