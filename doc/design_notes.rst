@@ -809,7 +809,7 @@ Out-of-reach records in the lock
 
 The lock marks ``efficiency`` out_of_reach with the three attempt records
 ``doc/attempts/efficiency_attempt_2.rst``, ``_5.rst`` and ``_6.rst``, one attempt each, with its
-change, its run and its figures. In the CI run of commit 0e6e0ad signoff printed the row as unmet
+change, its run and its figures. In the CI run of commit 7d42acd signoff printed the row as unmet
 and recorded as out of reach (11.84 % at worst, at ss_hot and 1.2 V), and it stays in
 ``signoff/pending``, so the verdict is SIGNOFF OPEN.
 
@@ -831,40 +831,40 @@ d6a0542 that the other figures of these notes cite.
    * - Bench or step
      - Runs
      - Commit eaf31a1, pa run 14.0 s
-     - Commit 0e6e0ad, pa run 34 s
+     - Commit 7d42acd, pa run 34 s
    * - pa
      - 169
      - 35.6
-     - 64.8
+     - 66.6
    * - cmp
      - 84
      - 18.3
-     - 32.8
+     - 36.7
    * - system
      - 4
      - 4.0
-     - 7.1
+     - 6.9
    * - system_detuned
      - 4
      - 2.1
-     - 3.5
+     - 4.2
    * - model
      - 8
      - 5.5
-     - 10.1
+     - 10.7
    * - park_high
      - 4
      - 0.6
-     - 1.0
+     - 1.3
    * - flow (seq_flow), sequencer bench and reset test
      - 3
      - 1.4
-     - 2.3
+     - 2.7
    * - typical curve (``make curve-build``, 10 pa runs); layout and extraction take seconds and
        are not timed apart
      -
      - 3.4
-     - 4.7
+     - 5.9
    * - analog configurations (DRC, LVS, extraction and benches of the three drawn cells)
      - 16
      - 0.9
@@ -872,17 +872,18 @@ d6a0542 that the other figures of these notes cite.
    * - pytest
      -
      - 1.7
-     - 2.4
+     - 2.7
    * - All of CI, user and system time of ``.ci/run``
      -
      - 76.4 (4487 s user, 97 s system, 12.4 minutes of wall time)
-     - 136.5 (8064 s user, 129 s system, 21.9 minutes of wall time)
+     - 143.7 (8495 s user, 128 s system, 22.7 minutes of wall time)
 
-On the machine of the 34 s pa run CI takes 136.5 core-minutes, over the project's 120, and the
-pending list prints that figure. The circuit and the benches are those of the 76.4 core-minute
-run. The pa and cmp benches hold three quarters of the time, so a cut has to come from their
-runs. On a machine where the pa run takes three times as long as on the first (42 s), CI would
-take about 160 core-minutes, or about 80 minutes on 2 cores if both stay busy.
+On the machine of the 34 s pa run CI takes 143.7 core-minutes (136.5 in the CI run of commit
+0e6e0ad, with the same benches), over the project's 120, and the pending list prints that figure.
+The circuit and the benches are those of the 76.4 core-minute run. The pa and cmp benches hold
+three quarters of the time, so a cut has to come from their runs. On a machine where the pa run
+takes three times as long as on the first (42 s), CI would take about 175 core-minutes, or about
+90 minutes on 2 cores if both stay busy.
 
 Until commit eaf31a1 ``.ci/run`` ran ``make all`` and then ``make check``, which built the
 layout, the extraction and the typical curve a second time because those targets are not files

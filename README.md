@@ -34,7 +34,7 @@ conditions, every row with its margin, the main curves, the test-mode timing and
 program.
 
 The table is `spec/table.md` of `signoff run signoff/trice.toml` in the CI run of `.ci/run` on
-a clean clone of commit 0e6e0ad with an empty HOME, with a source column added from
+a clean clone of commit 7d42acd with an empty HOME, with a source column added from
 `doc/datasheet_rows.rst`. Its figures are those of the CI run of commit d6a0542, which the rest
 of this page cites. The source says what each figure was simulated on:
 
@@ -125,8 +125,8 @@ and 1.9 core-minutes.
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages, calls `make check` and
 prints `signoff/pending`. On an 8-core machine where one extracted pa run at ss_hot takes 34 s
-alone, in a clean clone of commit 0e6e0ad in an empty folder, it took 21.9 minutes and
-136.5 core-minutes (user and system time). This is over the project's 120 core-minutes, and the
+alone, in a clean clone of commit 7d42acd in an empty folder, it took 22.7 minutes and
+143.7 core-minutes (user and system time). This is over the project's 120 core-minutes, and the
 pending list says so. On the machine of the 14 s pa run the same circuit took 76.4
 core-minutes (commit eaf31a1). `doc/design_notes.rst` (Time in CI) has the minutes by bench.
 
